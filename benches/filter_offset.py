@@ -7,9 +7,9 @@ import numpy as np
 sys.path.insert(0, os.getcwd())
 from rampf import filterrun, measure  # noqa: E402
 
-# the filter's slowest pole decays with about 1.5 us, so 6 us leaves no trace of start-up
-DELAY = 6e-6
-PERIODS = 8
+# the window opens once the output has settled to a tenth of the 2 mV offset limit
+BAND = 0.2e-3
+SAMPLES = 8
 
 
 def main():
@@ -19,10 +19,10 @@ def main():
     if not run.settled:
         raise measure.MeasureError("a common mode never settled, so no offset window exists")
 
-    # whole chopper periods
-    samples = run.output(run.window(run.startup + DELAY, PERIODS))
-    print(f"offset_mv = {np.mean(samples) * 1e3:.4f}")
+    window = run.settled_window(BAND, SAMPLES)
+    print(f"offset_mv = {np.mean(run.output(window)) * 1e3:.4f}")
     print(f"offset_startup_us = {run.startup * 1e6:.3f}")
+    print(f"offset_window_us = {window[0] * 1e6:.3f}")
 
 
 if __name__ == "__main__":

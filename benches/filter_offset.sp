@@ -9,8 +9,9 @@ filter_offset: differential output offset of the whole filter with zero input
 vsup vdd 0 pwl(0 0 0.5u {vdd})
 vss vss 0 0
 
-* The default 1e-3 stopped one of two fast-corner runs at 10.5 us on 'timestep too small'.
-.option reltol=5e-4
+* A failed Newton step leaves every node at nan, so one failure ends the run on 'timestep
+* too small'. At 5e-4 four of 30 runs of the first build stopped so, at 1e-4 none.
+.option reltol=1e-4
 
 * Reset and clock come from Norton sources, a current into 100 ohm, which is the same
 * 100 ohm drive. With voltage sources in series with 100 ohm, runs at the slow and fast
@@ -36,8 +37,8 @@ cloadn outn 0 2p
 
 .control
 save v(outp) v(outn) v(xfilt.phi1d) v(xfilt.v1p) v(xfilt.v1n) v(xfilt.xsec2.v2p) v(xfilt.xsec2.v2n)
-* 20 us holds the offset window after the longest start-up that the start-up row allows
-tran 10n 20u 0 20n uic
+* 14 us holds start-up, settling to 0.2 mV and the eight-sample window with 3 us to spare
+tran 10n 14u 0 20n uic
 write offset.raw v(outp) v(outn) v(xfilt.phi1d) v(xfilt.v1p) v(xfilt.v1n) v(xfilt.xsec2.v2p) v(xfilt.xsec2.v2n)
 .endc
 .end

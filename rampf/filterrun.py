@@ -36,6 +36,27 @@ class FilterRun:
         return window
 
 
+    def settled_window(self, band, count):
+        """count read instants from the first whole chopper period after start-up from which
+        every chopper-period mean stays within band of the mean of the run's last count samples."""
+        if count % 2:
+            raise measure.MeasureError(f"a window of {count} samples holds no whole chopper periods")
+        instants = self.instants[self.instants > self.startup]
+        instants = instants[len(instants) % 2:]
+        if len(instants) < count:
+            raise measure.MeasureError(f"{len(instants)} samples after start-up are fewer than the window's {count}")
+        samples = self.output(instants)
+        final = np.mean(samples[-count:])
+        periods = samples.reshape(-1, 2).mean(axis=1)
+        outside = np.nonzero(np.abs(periods - final) > band)[0]
+        first = 0 if len(outside) == 0 else 2 * (outside[-1] + 1)
+        window = instants[first:first + count]
+        if len(window) < count:
+            raise measure.MeasureError(f"the output settles to {band * 1e3:.2f} mV too late for a window of "
+                                       f"{count} samples")
+        return window
+
+
 def read(path, vdd, extra=()):
     """Read a filter run; the output is read where the next stage samples, at phi1d falling."""
     time, vectors = measure.read_raw(path, PROBES + list(extra))

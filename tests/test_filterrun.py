@@ -78,3 +78,51 @@ def test_window_past_its_end_fails(fake_raw):
 def test_missing_raw_file_fails(tmp_path):
     with pytest.raises(MeasureError, match="no such raw file"):
         filterrun.read(tmp_path / "absent.raw", VDD)
+
+
+def offset_run(monkeypatch, offset, decay=5e-3, tau=1e-6, chop=0.0, drift=0.0, swap=False, stop=14e-6):
+    time, vectors = synthetic(amplitude=0.0, tau=0.2e-6, stop=stop)
+    chopper = np.where((time // 500e-9) % 2 == 0, 1.0, -1.0)
+    diff = offset + decay * np.exp(-time / tau) + chop * chopper + drift * time / stop
+    if swap:
+        diff = -diff
+    common = (vectors["v(outp)"] + vectors["v(outn)"]) / 2
+    vectors["v(outp)"], vectors["v(outn)"] = common + diff / 2, common - diff / 2
+    monkeypatch.setattr(measure, "read_raw", lambda path, names: (time, {n: vectors[n] for n in names}))
+    return filterrun.read("run.raw", VDD)
+
+
+@pytest.mark.parametrize("swap", [False, True])
+def test_offset_window_opens_when_settled(monkeypatch, swap):
+    run = offset_run(monkeypatch, 0.5e-3, swap=swap)
+    window = run.settled_window(0.2e-3, 8)
+    # 5 mV decaying with 1 us enters 0.2 mV after ln(25) us
+    assert window[0] == pytest.approx(1e-6 * np.log(25), abs=1.0e-6)
+    assert window[0] > 1e-6 * np.log(25)
+    mean = np.mean(run.output(window))
+    assert mean == pytest.approx(-0.5e-3 if swap else 0.5e-3, abs=0.1e-3)
+
+
+def test_offset_window_is_whole_chopper_periods(monkeypatch):
+    run = offset_run(monkeypatch, 0.4e-3, decay=0.0, chop=3e-3)
+    window = run.settled_window(0.2e-3, 8)
+    assert len(window) == 8
+    assert np.mean(run.output(window)) == pytest.approx(0.4e-3, abs=1e-6)
+
+
+def test_offset_window_never_settled_fails(monkeypatch):
+    run = offset_run(monkeypatch, 0.0, decay=0.0, drift=2e-3)
+    with pytest.raises(MeasureError, match="too late"):
+        run.settled_window(0.2e-3, 8)
+
+
+def test_offset_window_slow_decay_fails(monkeypatch):
+    run = offset_run(monkeypatch, 0.0, decay=20e-3, tau=3e-6)
+    with pytest.raises(MeasureError, match="too late"):
+        run.settled_window(0.2e-3, 8)
+
+
+def test_offset_window_odd_count_fails(monkeypatch):
+    run = offset_run(monkeypatch, 0.0)
+    with pytest.raises(MeasureError, match="whole chopper"):
+        run.settled_window(0.2e-3, 7)
