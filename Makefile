@@ -1,7 +1,7 @@
 PYTHON ?= python3
 CONFIG := signoff/rampf.toml
 
-.PHONY: test pytest signoff tone networks clean
+.PHONY: test pytest signoff tone networks layout plot clean
 
 test: pytest signoff
 
@@ -13,6 +13,16 @@ signoff:
 
 tone:
 	signoff sim $(CONFIG) filter_tone --corner tt
+
+KLAYOUT_PATH ?= $(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout
+export KLAYOUT_PATH
+
+layout:
+	mkdir -p build/gds
+	klayout -zz -r layout/rampf_opamp.py -rd out=build/gds/rampf_opamp.gds
+
+plot: layout
+	klayout -zz -r layout/plot.py -rd gds=build/gds/rampf_opamp.gds -rd png=doc/rampf_opamp_layout.png
 
 clean:
 	rm -rf build

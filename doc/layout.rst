@@ -1,0 +1,125 @@
+Op-amp layout
+=============
+
+rampf_opamp is drawn by a klayout.db script that places the SG13G2 PCells and draws every wire itself. ``make layout`` writes the GDS into the build folder and ``make plot`` renders the picture below. The cell is 174 um wide and 141 um tall, and is symmetric about a vertical axis, with the p side of every differential pair on the left.
+
+.. image:: rampf_opamp_layout.png
+
+Floorplan
+---------
+
+The core is a stack of device rows, read from the top:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Row
+     - Contents
+   * - Pins
+     - every port on metal2 along the top edge, in the schematic's port order, with inp and inn on the axis
+   * - Input chopper
+     - two mirrored two-finger chains (gp, inp, gn and gp, inn, gn), the summing-node init switches outside them
+   * - Pair, two rows
+     - xm1 and xm2 common-centroid, ABBA over BAAB with a shorted dummy finger at each end, in a ts well with its own tap ring, and the self-cascode tail (xmtc over xmt) split into halves on either side, each half in a vdd well with a ring
+   * - Loads
+     - xm3 and xm4 as ABBA with shorted dummies, centred on the axis, xm3r beside them
+   * - Output chopper
+     - two mirrored chains (g6p, d1a, g6n and g6p, d1b, g6n) facing the load drains, the servo diodes and the reference resistor xrr beside them
+   * - Second stage
+     - xm6p and xm6n mirrored, the nulling resistors xrzp and xrzn at the outer ends
+   * - Switches, two rows
+     - the CMFB and init switches, each NMOS under its PMOS, p side left, n side right, xm7p and xm7n at the ends of the PMOS row in a ringed vdd well
+   * - Bias
+     - the bias mirrors, the servo pair and the load reference feed, in three ringed wells (vdd, rt, tr)
+
+The chopper gates face the pair gates and the output chopper faces the load drains across a single channel, so gp, gn, d1a and d1b stay short. The input pair is centred under the input chopper, and the tail halves and loads sit symmetric about the same axis. A substrate ring surrounds the core, with two more substrate strips across it between the NMOS rows.
+
+Each side carries a capacitor array of 0.25 pF units. The eight Miller units of that side form a 2 by 4 block with a common bottom plate, on the outside. The CMFB sense and refresh units of the side (xcso, xcro, xcs1, xcr1) and half of the servo capacitor face the core in the inner column. The two arrays, and with them the Miller capacitors and the CMFB capacitor pairs, are mirror images about the axis.
+
+Wiring
+------
+
+Source, drain and gate contacts leave each row on metal2 towards a channel of metal3 tracks between rows. Metal4 spines join a net's tracks in different channels, and metal5 feeders bring the capacitor plates to the spines. The spines of every differential pair are mirrored about the axis, and the two tracks of a pair in one channel get mirrored spans, so the p and n nets see the same wire.
+
+Clock wiring is kept apart from analog wiring, because a clock edge coupled into a node that a CMFB samples moves the common mode (see the note on the output common mode shifted by clock wiring). gp, gn, inp, inn, d1a, d1b, g6p and g6n have an empty track on each side and 2 um of clearance to any other spine. The refresh plates have 1.5 um, clock spines keep 2 um from analog spines, and an empty track separates clock and analog tracks.
+
+The device sizes stand in one table at the top of the script, in the schematic's terms. Rows, channels and spines are placed from the device geometry, so a change of width, length or finger count is one edit of that table. The common-centroid devices need a finger count that fills two fingers a letter, and the script stops with a message otherwise.
+
+Extracted capacitance
+---------------------
+
+The figures below are the wiring capacitance of the capacitance-only extraction, summed over every coupling of the net, from the sign-off run of the drawn op-amp's configuration on this layout (SIGNOFF PASS, all three corners). The schematic carries no wire estimate inside the op-amp. The networks carry 25 fF on each summing node for the wiring outside it.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Net
+     - Schematic estimate (fF)
+     - Extracted (fF)
+     - Largest couplings (fF)
+   * - d1a
+     - none
+     - 13.1
+     - vss 3.0, ts 2.8, d1b 2.4
+   * - d1b
+     - none
+     - 12.1
+     - ts 3.3, d1a 2.4, gn 1.7
+   * - gp
+     - none
+     - 17.8
+     - ts 7.5, gn 4.6, vss 1.8
+   * - gn
+     - none
+     - 18.2
+     - ts 7.4, gp 4.6, vss 1.8
+   * - g6p
+     - none
+     - 29.6
+     - vss 13.9, r1ap 2.3, robp 1.7
+   * - g6n
+     - none
+     - 28.8
+     - vss 13.6, r1an 2.3, cm1 1.7
+   * - inp
+     - none (25 in the network)
+     - 3.5
+     - vss 1.1, gp 0.8, gn 0.6
+   * - inn
+     - none (25 in the network)
+     - 4.0
+     - vss 1.1, gn 0.9, gp 0.8
+
+The whole cell has 919 fF of extracted wiring capacitance.
+
+DC gain
+-------
+
+The configuration of the drawn op-amp runs the DC-gain deck under the bench name opamp_loop. It takes A3 with both networks, A1, A2 and the real bias block through fourteen clocked periods, freezes phi1 and chop1 (A3's hold phase), holds every capacitor-only node at its clocked level and reads the gain from one AC run. It prints no gain while either common mode of A3 is more than 5 mV from vcm.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - Schematic (dB)
+     - Extracted (dB)
+     - Input / output common mode, extracted (mV)
+   * - tt
+     - 61.85
+     - 61.84
+     - -0.59 / -0.36
+   * - slow
+     - 62.14
+     - 62.15
+     - 2.58 / 2.68
+   * - fast
+     - 61.19
+     - 61.21
+     - -0.45 / -0.90
+
+The schematic column comes from the same configuration with the layout key left empty, and the extracted column from the sign-off run above. The specification asks for at least 60 dB.
+
+Planted fault
+-------------
+
+A test patch draws the first xm1 finger of the upper pair row on gn. The sign-off run rebuilds the layout with it and LVS of rampf_opamp fails, with one PMOS more in the layout than in the schematic after parallel devices are merged.
