@@ -3,13 +3,15 @@ CONFIG := signoff/rampf.toml
 
 .PHONY: test pytest signoff tone networks layout plot clean
 
-test: pytest signoff
+test: pytest layout signoff
 
 pytest:
 	$(PYTHON) -m pytest -q tests
 
+# every configuration runs even when an earlier one fails
 signoff:
-	signoff run $(CONFIG)
+	status=0; for config in signoff/rampf.toml signoff/opamp.toml; do \
+	  signoff run $$config || status=1; done; exit $$status
 
 tone:
 	signoff sim $(CONFIG) filter_tone --corner tt
