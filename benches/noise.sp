@@ -1,4 +1,4 @@
-noise: output noise estimate of the whole filter, each clock phase frozen and folded
+noise: output noise estimate of the whole filter from frozen-phase .noise, sampled charges folded into 0 to 1 MHz
 .include spice/rampf_integrator_network.spice
 .include spice/rampf_biquad_network.spice
 
@@ -138,16 +138,52 @@ ehfn3 hf3a hfp3 xa3.g6n 0 0.5
 vhf3 hf3a hf3b 0
 rhf3 hf3b hf3c 1e18
 lhf3 hf3c xa3.cm1 1e12
+
+* sampled charges, differential, in 0.25 pF units times volts
+* The weights are the networks' capacitors in units, and benches/noise.py refuses a run
+* whose weights differ from the network files.
+.param in1=1.5 damp1=1.5 int1=4.561 in2=2 fb2=2 int2=4.864 cpl3=1 damp3=1 int3=1.119
+bq1 q1 0 v = in1*(v(xnet1.xp)-v(xnet1.ap)) + damp1*(v(xnet1.xp)-v(xnet1.dp))
++ - in1*(v(xnet1.xn)-v(xnet1.an)) - damp1*(v(xnet1.xn)-v(xnet1.dn))
+bq2 q2 0 v = in2*(v(xnet2.yp)-v(xnet2.bp)) + fb2*(v(xnet2.yp)-v(xnet2.fp))
++ - in2*(v(xnet2.yn)-v(xnet2.bn)) - fb2*(v(xnet2.yn)-v(xnet2.fn))
+bq3 q3 0 v = cpl3*(v(xnet2.wp)-v(xnet2.cp)) + damp3*(v(xnet2.wp)-v(xnet2.dp))
++ - cpl3*(v(xnet2.wn)-v(xnet2.cn)) - damp3*(v(xnet2.wn)-v(xnet2.dn))
+bvo vo 0 v = v(outp) - v(outn)
+
+* sums of two probes, for their covariances
+bq1q2 q1q2 0 v = v(q1) + v(q2)
+bq1q3 q1q3 0 v = v(q1) + v(q3)
+bq2q3 q2q3 0 v = v(q2) + v(q3)
+bq1vo q1vo 0 v = v(q1) + v(vo)
+bq2vo q2vo 0 v = v(q2) + v(vo)
+bq3vo q3vo 0 v = v(q3) + v(vo)
+
+* charge held on each integrating capacitor, for the gate leakage of the isolated summing nodes
+bqs1 qs1 0 v = int1*(v(sumn1)-v(v1p)) - int1*(v(sump1)-v(v1n))
+bqs2 qs2 0 v = int2*(v(sumn2)-v(v2p)) - int2*(v(sump2)-v(v2n))
+bqs3 qs3 0 v = int3*(v(sumn3)-v(outp)) - int3*(v(sump3)-v(outn))
+
+* kit resistor and capacitor noise check, apart from the filter
+* sizes of the op-amp's reference rppd and of one vcm divider rhigh, each on one capacitor unit
+ichkp 0 chkp dc 0 ac 1
+xchkp chkp 0 vss rppd w=0.5u l=22u
+xchkpc chkp 0 cap_cmim w=12.8u l=12.8u
+ichkh 0 chkh dc 0 ac 1
+xchkh chkh 0 vss rhigh w=0.5u l=12.2u
+xchkhc chkh 0 cap_cmim w=12.8u l=12.8u
+
 .control
-set wr_singlescale
 set cmok = 1
 foreach n 1 2
   if $n eq 1
     set tag = phi1
+    set probes = ( q1 q2 q3 vo q1q2 q1q3 q2q3 q1vo q2vo q3vo )
     alterparam sphi1=0
     alterparam sphi2=0
   else
     set tag = phi2
+    set probes = ( q1 q2 q3 q1q2 q1q3 q2q3 )
     alterparam sphi1=-1
     alterparam sphi2=1
   end
@@ -198,6 +234,11 @@ foreach n 1 2
     alter rhf{$k} resistance = 1m
   end
 
+  * The probes' expressions send every direct Newton attempt on the held operating point
+  * through its full iteration count before gmin stepping, about 3 s a .noise run.
+  * Going straight to gmin stepping gives the same point.
+  option noopiter
+
   * held operating point, both common modes of every op-amp within 5 mV of vcm
   save all
   op
@@ -225,28 +266,55 @@ foreach n 1 2
     echo a3 in the frozen {$tag} phase is off its common mode by more than 5 mV
     set cmok = 0
   end
+  destroy all
 
-  * chopped band, signal band, and the band above 1 MHz that folds into it
-  noise v(outp,outn) vsrcp dec 20 10 1k
-  let low = 1e6*onoise_total
-  echo noise_{$tag}_flicker_uvrms = $&low
-  noise v(outp,outn) vsrcp dec 20 1k 100k
-  let band = 1e6*onoise_total
-  echo noise_{$tag}_band_uvrms = $&band
-  set band{$n} = $&band
-  noise v(outp,outn) vsrcp dec 20 1meg 1g
-  let above = 1e6*onoise_total
-  echo noise_{$tag}_above_uvrms = $&above
-  set above{$n} = $&above
+  * Every listing below is one .noise run split by generator. Plots are destroyed after
+  * each run, since ngspice keeps them all and one corner's session grew to 12.5 GB.
+  if $cmok eq 1
+
+    * sampled charges and output, 1 MHz to 10 GHz, and their densities at 1 MHz
+    foreach probe $probes
+      noise v($probe) vsrcp dec 10 1meg 10g 1
+      print all > noise_{$tag}_{$probe}_band.txt
+      destroy all
+      noise v($probe) vsrcp lin 2 1meg 1.01meg 1
+      print all > noise_{$tag}_{$probe}_point.txt
+      destroy all
+    end
+
+    * frozen output in the signal band, as the first estimate read it
+    noise v(outp,outn) vsrcp dec 10 1k 100k 1
+    print all > noise_{$tag}_frozen.txt
+    destroy all
+  end
+
+  if $cmok eq 1 and $n eq 1
+
+    * gate leakage of the isolated summing nodes
+    foreach probe qs1 qs2 qs3
+      noise v($probe) vsrcp dec 10 1k 100k 1
+      print all > noise_leakage_{$probe}.txt
+      destroy all
+    end
+
+    * kit check, density at 10 kHz against 4kT|Z|, total against kT/C,
+    * and the capacitor from |Z| at 10 GHz
+    foreach probe chkp chkh
+      noise v($probe) i{$probe} lin 2 10k 10.1k
+      print onoise_total inoise_total > noise_check_{$probe}_low.txt
+      destroy all
+      noise v($probe) i{$probe} dec 10 1k 100g
+      print onoise_total inoise_total > noise_check_{$probe}_total.txt
+      destroy all
+      noise v($probe) i{$probe} lin 2 10g 10.1g
+      print onoise_total inoise_total > noise_check_{$probe}_high.txt
+      destroy all
+    end
+  end
 end
 
-* each phase holds half the period, and what lies above 1 MHz folds evenly into 0 to 1 MHz
-if $cmok eq 1
-  let folded = sqrt(($band1^2 + 0.099*$above1^2 + $band2^2 + 0.099*$above2^2)/2)
-  echo noise_uvrms = $&folded
-  echo noise_uvrms is an estimate from frozen-phase .noise, folded, with the chopped band below 1 kHz left out
-else
-  echo noise_uvrms not printed, a common-mode check failed
+if $cmok eq 0
+  echo no noise runs, a common-mode check failed
 end
 .endc
 .end
