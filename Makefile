@@ -1,9 +1,9 @@
 PYTHON ?= python3
 CONFIG := signoff/rampf.toml
 
-.PHONY: test pytest signoff tone networks layout plot clean
+.PHONY: test pytest signoff tone networks layout extract plot clean
 
-test: pytest layout signoff
+test: pytest extract signoff
 
 pytest:
 	$(PYTHON) -m pytest -q tests
@@ -22,6 +22,10 @@ export KLAYOUT_PATH
 layout:
 	mkdir -p build/gds
 	klayout -zz -r layout/rampf_opamp.py -rd out=build/gds/rampf_opamp.gds
+
+extract: layout
+	signoff extract signoff/opamp.toml rampf_opamp
+	$(PYTHON) layout/reduce_extraction.py build/extracted/rampf_opamp.spice build/extracted/rampf_opamp.reduced.spice
 
 plot: layout
 	klayout -zz -r layout/plot.py -rd gds=build/gds/rampf_opamp.gds -rd png=doc/rampf_opamp_layout.png

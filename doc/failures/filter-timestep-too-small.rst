@@ -1,30 +1,41 @@
 Whole-filter runs stop on 'timestep too small'
 ==============================================
 
-At the slow and fast corners the whole-filter transients (filter_tone, and filter_offset with the KLU solver) stop with ngspice's 'Timestep too small', timestep 2.5e-20 s, naming the reset or clock input node as the trouble node. Each stop falls a few ns after a clock edge, and a run ends once in 20 to 70 us of simulated time. With the first op-amp the typical-corner filter_tone run completed. A stop is deterministic: the same deck stops at the same instant, whatever the iteration limit, so a larger itl4 does not help.
+Some whole-filter transients stopped with ngspice's 'Timestep too small', timestep 2.5e-20 s, naming rst_n (or clk, with voltage-source drive) as the trouble node. A stop is deterministic for one deck, seed and tolerance, and moves or vanishes with any small change of the deck, the tolerance or the mismatch draw. In the CI run of the first build, four of 30 filter_offset runs at reltol 5e-4 stopped (tt seeds 2, 6 and 8, fast seed 10). With the same decks on the same schematic, tt seeds 2, 6 and 8 stopped again at 2.505, 1.2506 and 7.505 us, and a nominal tt run (no mismatch) at reltol 8e-4 stopped at 3.0051 us, while seven other tolerances from 4.5e-4 to 1e-3 completed it.
 
-These settings were tried on the slow-corner deck (schematic, gear, reltol 1e-3), each on the run that stopped:
+Cause
+-----
+
+With ngspice's debug output switched on (``set ngdebug``), the nominal stop at 3.0051 us reports every node as nan before the step is cut to its minimum. After a Newton failure the transient loop of ngspice 45 cuts the step and starts again from the last iterate, and the kit's MOS and poly resistor models, all compiled Verilog-A under OSDI, evaluate at that iterate with no prediction from the last accepted point. Once one diverging iteration has produced nan, no smaller step recovers, so a single failed Newton step ends the run. The trouble node is only the first node in the netlist's order, which is why it is always a source node. A larger iteration limit (itl4 = 200) stops at the same instant.
+
+The stops fall at one event. With the generator's poly delays, three of the four replayed stops lie 5.0 to 5.3 ns after a rising clock edge, where phi1 rises just after the chopper toggle and every op-amp's summing nodes, chopped nets and CMFB capacitors switch at once. With slower delays (attempt 1 below) the stops moved with that event to 7.5 to 8.1 ns after the edge.
+
+Attempts at the circuit
+-----------------------
+
+Each attempt replaced kit poly resistors that sit on fast edges, because failed iterations drive the internal nodes of rppd devices past their 9.9e9 V check. Each was judged by ten mismatch seeds of filter_offset (20 us, reltol 5e-4, schematic), against three stops in ten at tt for the unchanged circuit.
 
 .. list-table::
    :header-rows: 1
 
-   * - Change
-     - Result
-   * - KLU in place of the default solver
-     - stopped at 45.0 us (slow) and 28.5 us (filter_offset, typical)
-   * - 1 TOhm shunt on every node (rshunt)
-     - stopped at 18.8 us (slow) and 30.0 us (fast)
-   * - 50 fF on the clock and reset inputs
-     - stopped at 17.3 us (slow) and 73.5 us (fast)
-   * - itl4 = 50, gmin = 1e-11, gate current, impact ionisation or GIDL switched off in a copy of the model card
-     - stopped at the same instant as without the change
-   * - Norton drive for clock and reset (a current into 100 ohm, so no source branch)
-     - stopped at 69.5 us (slow) and 58.8 us (fast), but completed at tt with the same figures
-   * - 10 ns and 15 ns maximum step
-     - 10 ns completed at fast, stopped at 23.8 us at slow; 15 ns stopped at 29.5 us (slow) and 58.8 us (fast)
-   * - chgtol = 1e-16, maxord = 1
-     - passed the stopping instant, at 2.2 and 3.4 times the CPU time
+   * - Attempt
+     - Change
+     - Stops
+   * - 1
+     - The generator's six rppd delay resistors replaced by always-on complementary MOS pairs (every generator budget still met at tt, slow, fast and ff at -40 C)
+     - 5 of 10 at tt, so not the cause
+   * - 2
+     - The op-amp's two nulling rppd replaced by NMOS triode devices (w=1u l=0.5u, gate at vdd)
+     - 0 of 10 at tt, 0 of 10 at slow, 1 of 10 at fast (seed 4, 1.504 us), with the fast-corner phase margin down from 63.1 to 61.9 degrees
+   * - 3
+     - As 2, and the load-reference rppd replaced by an NMOS (w=0.5u l=1u, gate at vdd)
+     - 1 of 10 at fast (seed 7, 2.004 us)
 
-After the op-amp gained its self-cascode tail and load-reference resistor, the same Norton decks completed at the slow and fast corners but stopped at 42.5 us at the typical corner. There, a 10 ns maximum step stopped at 49.5 us, a 15 ns one at 17.0 us, and a 1 ohm tie on every kit resistor's thermal node stopped at the same instant as without it. reltol = 5e-4 completed the typical-corner run in 1123 s of CPU time, so filter_tone runs at that tolerance. One of two fast-corner filter_offset runs stopped at 10.5 us at 1e-3 and completed at 5e-4, so filter_offset runs at 5e-4 too. A tighter tolerance gives up no accuracy, but it does not remove the cause, and a run at another corner or seed can still stop.
+No circuit change removed the stops, and attempt 2 cost phase margin, so the circuit keeps its poly resistors.
 
-The generator alone, with its switch loads, runs 86 us at the slow corner without a stop, so the fault lies in the interplay of the generator with the op-amps and networks, or in the networks' switches. Its cause has not been found. The decks keep the Norton drive, which is the specified 100 ohm source and moved the stops later. In the .ci/run of commit 023cbb3 every filter_tone run completed at reltol 5e-4, while three of the ten typical-corner filter_offset seeds stopped (at 2.5, 1.3 and 7.5 us in an earlier CI run of the same decks), so the offset row stays open on the pending list.
+Fix
+---
+
+filter_offset runs at reltol 1e-4, the fallback that completed all 30 offset runs of the first build. To pay for it, the offset window now opens once the output has settled to 0.2 mV (a tenth of the offset limit), which shortens the run from 20 to 14 us. A filter_tone run at reltol 1e-4 takes 988 s of CPU time against 602 s at 5e-4 (tt, schematic, one run each on a shared machine), which breaks the 10-minute budget of a whole-filter run, so filter_tone stays at 5e-4, where no tone run has stopped so far.
+
+The stop counts over the whole-filter runs of one complete sign-off run are kept in the CPU and stop table of the design notes.
