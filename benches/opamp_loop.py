@@ -6,6 +6,8 @@ sys.path.insert(0, os.path.dirname(os.path.dirname(os.path.abspath(__file__))))
 from rampf import loop  # noqa: E402
 
 STATES = {"p1c1": "phi1_chop1", "p2c1": "phi2_chop1", "p1c2": "phi1_chop2", "p2c2": "phi2_chop2"}
+# the deck runs the replica servo in these states only
+SERVO_STATES = ("p1c1", "p2c1")
 
 
 def main(folder):
@@ -14,17 +16,20 @@ def main(folder):
         for tag, state in STATES.items():
             name = f"a{amp}_{state}"
             try:
-                cases[name] = loop.analyse_case(folder, amp, tag)
+                cases[name] = loop.analyse_case(folder, amp, tag, servo=tag in SERVO_STATES)
             except loop.LoopError as error:
                 print(f"{name}: no figures, {error}")
     for name, figures in cases.items():
         print(f"{name}_incm_mv = {figures['incm_mv']:.3f}")
         print(f"{name}_outcm_mv = {figures['outcm_mv']:.3f}")
+        print(f"{name}_gate_v = {figures['gate_v']:.4f}")
         print(f"{name}_dc_gain_db = {figures['dc_gain_db']:.2f}")
         print(f"{name}_gbw_mhz = {figures['gbw_mhz']:.2f}")
         print(f"{name}_pm_deg = {figures['pm_deg']:.2f}")
         print(f"{name}_crossover_mhz = {figures['crossover_mhz']:.2f}")
-        for loop_name in ("cmo", "cm1"):
+        for loop_name in ("cmo", "cm1", "servo"):
+            if f"{loop_name}_pm_deg" not in figures:
+                continue
             if figures[f"{loop_name}_pm_deg"] is None:
                 print(f"{name} {loop_name}: no margin, {figures[f'{loop_name}_error']}")
             else:
@@ -40,10 +45,12 @@ def main(folder):
         "cm_phase_margin_deg": {f"{name} {loop_name}": f[f"{loop_name}_pm_deg"]
                                 for name, f in cases.items() for loop_name in ("cmo", "cm1")},
         "gbw_mhz": {name: f["gbw_mhz"] for name, f in cases.items()},
+        "servo_pm_deg": {name: f["servo_pm_deg"] for name, f in cases.items() if "servo_pm_deg" in f},
+        "gate_level_v": {name: f["gate_v"] for name, f in cases.items()},
     }
     for figure, values in pick.items():
         if any(value is None for value in values.values()):
-            print(f"{figure} not printed, a common-mode loop gave no margin")
+            print(f"{figure} not printed, a loop gave no margin")
             continue
         where, value = loop.worst(values)
         print(f"{figure} = {value:.3f}")

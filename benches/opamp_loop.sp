@@ -84,6 +84,8 @@ ifsp1 0 xa1.g6p dc 0 ac 0
 ifsn1 0 xa1.g6n dc 0 ac 0
 ictlo1 0 xa1.cmo dc 0 ac 0
 ictlf1 0 xa1.cm1 dc 0 ac 0
+isrx1 0 xa1.rx dc 0 ac 0
+isvr1 0 xa1.vrep dc 0 ac 0
 
 * A1 holds: battery, switch resistor (1e18 ohm in the transient), 1e12 H
 ehsp1 hsp1a 0 an1 0 1
@@ -118,6 +120,8 @@ ifsp2 0 xa2.g6p dc 0 ac 0
 ifsn2 0 xa2.g6n dc 0 ac 0
 ictlo2 0 xa2.cmo dc 0 ac 0
 ictlf2 0 xa2.cm1 dc 0 ac 0
+isrx2 0 xa2.rx dc 0 ac 0
+isvr2 0 xa2.vrep dc 0 ac 0
 
 * A2 holds: battery, switch resistor (1e18 ohm in the transient), 1e12 H
 ehsp2 hsp2a 0 an2 0 1
@@ -152,6 +156,8 @@ ifsp3 0 xa3.g6p dc 0 ac 0
 ifsn3 0 xa3.g6n dc 0 ac 0
 ictlo3 0 xa3.cmo dc 0 ac 0
 ictlf3 0 xa3.cm1 dc 0 ac 0
+isrx3 0 xa3.rx dc 0 ac 0
+isvr3 0 xa3.vrep dc 0 ac 0
 
 * A3 holds: battery, switch resistor (1e18 ohm in the transient), 1e12 H
 ehsp3 hsp3a 0 an3 0 1
@@ -282,6 +288,19 @@ foreach n 1 2 3 4
     ac dec 20 10 2g
     write a{$k}_{$tag}_cm1_control.raw v(xa{$k}.g6p) v(xa{$k}.g6n) v(xa{$k}.cm1)
     alter ictlf{$k} acmag = 0
+
+    * Replica servo, current into the replica drain and then into vrep. No chopper reaches
+    * the servo, so it is run in the chop1 states alone.
+    if $n eq 1 or $n eq 2
+      alter isrx{$k} acmag = 1
+      ac dec 20 10 2g
+      write a{$k}_{$tag}_servo_port.raw v(xa{$k}.rx) v(xa{$k}.vrep)
+      alter isrx{$k} acmag = 0
+      alter isvr{$k} acmag = 1
+      ac dec 20 10 2g
+      write a{$k}_{$tag}_servo_control.raw v(xa{$k}.rx) v(xa{$k}.vrep)
+      alter isvr{$k} acmag = 0
+    end
   end
 end
 .endc

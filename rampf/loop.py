@@ -69,6 +69,10 @@ def read_op(path, names):
 
 # loop gain
 
+# below this the frozen-phase loops are shaped by gate leakage that a clock phase never sees
+LEAKAGE_CORNER = 1e3
+
+
 def tian(voltage_ratio, current_ratio):
     """Loop gain from the two injections (Middlebrook's combination).
 
@@ -97,6 +101,12 @@ def held_impedance(port, port_from_control, control_from_port, control):
     if np.any(control == 0):
         raise LoopError("the control node does not respond to its own drive")
     return port - np.asarray(control_from_port, dtype=complex) * np.asarray(port_from_control, dtype=complex) / control
+
+
+def held_loop_margin(frequency, port, port_from_control, control_from_port, control, start=LEAKAGE_CORNER):
+    """Phase margin of a loop read at a port, with the loop broken by holding its control node."""
+    z_open = held_impedance(port, port_from_control, control_from_port, control)
+    return margin(frequency, blackman(z_open, port), start)[1]
 
 
 def unwrapped_phase_deg(response):
@@ -169,16 +179,15 @@ def common_mode_check(op, amp, limit=5e-3):
     return incm, outcm
 
 
-LEAKAGE_CORNER = 1e3
-
-
-def analyse_case(folder, amp, tag):
+def analyse_case(folder, amp, tag, servo=True):
     """Figures of op-amp amp in the frozen state tag from the bench's raw files."""
     folder = pathlib.Path(folder)
     stem = folder / f"a{amp}_{tag}"
     p, n = f"{amp}p", f"{amp}n"
-    nodes = [f"v(sump{amp})", f"v(sumn{amp})", f"v(ap{amp})", f"v(an{amp})", "v(vcm)"]
-    incm, outcm = common_mode_check(read_op(folder / f"{tag}_op.raw", nodes), amp)
+    nodes = [f"v(sump{amp})", f"v(sumn{amp})", f"v(ap{amp})", f"v(an{amp})", "v(vcm)",
+             f"v(xa{amp}.g6p)", f"v(xa{amp}.g6n)"]
+    op = read_op(folder / f"{tag}_op.raw", nodes)
+    incm, outcm = common_mode_check(op, amp)
 
     frequency, dv = read_ac(f"{stem}_dv.raw", [f"v(ap{amp})", f"v(an{amp})", f"v(bp{amp})", f"v(bn{amp})",
                                                f"v(sump{amp})", f"v(sumn{amp})"])
@@ -202,20 +211,24 @@ def analyse_case(folder, amp, tag):
         "crossover_mhz": crossover / 1e6,
         "incm_mv": incm * 1e3,
         "outcm_mv": outcm * 1e3,
+        "gate_v": (op[f"v(xa{amp}.g6p)"] + op[f"v(xa{amp}.g6n)"]) / 2,
     }
-    for loop, port, control in (("cmo", (f"v(bp{amp})", f"v(bn{amp})"), f"v(xa{amp}.cmo)"),
-                                ("cm1", (f"v(xa{amp}.g6p)", f"v(xa{amp}.g6n)"), f"v(xa{amp}.cm1)")):
+    loops = [("cmo", (f"v(bp{amp})", f"v(bn{amp})"), f"v(xa{amp}.cmo)"),
+             ("cm1", (f"v(xa{amp}.g6p)", f"v(xa{amp}.g6n)"), f"v(xa{amp}.cm1)")]
+    if servo:
+        loops.append(("servo", (f"v(xa{amp}.rx)",), f"v(xa{amp}.vrep)"))
+    for loop, port, control in loops:
         names = [*port, control]
         frequency_p, driven_port = read_ac(f"{stem}_{loop}_port.raw", names)
         frequency_c, driven_control = read_ac(f"{stem}_{loop}_control.raw", names)
         for other in (frequency_p, frequency_c):
             if len(other) != len(frequency) or not np.allclose(other, frequency):
                 raise LoopError(f"{stem}: the {loop} drives use other frequencies than the differential ones")
-        z_closed = (driven_port[port[0]] + driven_port[port[1]]) / 2
-        z_open = held_impedance(z_closed, (driven_control[port[0]] + driven_control[port[1]]) / 2,
-                                driven_port[control], driven_control[control])
         try:
-            _, figures[f"{loop}_pm_deg"] = margin(frequency, blackman(z_open, z_closed), LEAKAGE_CORNER)
+            figures[f"{loop}_pm_deg"] = held_loop_margin(
+                frequency, np.mean([driven_port[name] for name in port], axis=0),
+                np.mean([driven_control[name] for name in port], axis=0),
+                driven_port[control], driven_control[control])
         except LoopError as error:
             # the differential figures stand, this loop alone gets no margin
             figures[f"{loop}_pm_deg"] = None

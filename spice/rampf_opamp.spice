@@ -14,31 +14,37 @@ xmb ibias ibias vdd vdd sg13_lv_pmos w=8u l=2u ng=1
 * stays in weak inversion and takes about 0.11 V of the 0.21 V the tail has at the slow corner.
 xmt tsc ibias vdd vdd sg13_lv_pmos w=64u l=2u ng=8
 xmtc ts ibias tsc vdd sg13_lv_pmos w=256u l=1u ng=32
-* input pair, 4 um fingers, l=0.8u for gain with little gate area on the summing node
-xm1 d1a gp ts ts sg13_lv_pmos w=32u l=0.8u ng=8
-xm2 d1b gn ts ts sg13_lv_pmos w=32u l=0.8u ng=8
-* loads, l=4u because lv nmos output resistance is poor at 0.4 V, 2 um fingers as in xm3r
-xm3 d1a cm1 vss vss sg13_lv_nmos w=8u l=4u ng=4
-xm4 d1b cm1 vss vss sg13_lv_nmos w=8u l=4u ng=4
+* input pair, 4 um fingers, l=0.8u
+* w/l=160 puts the pair deep in weak inversion. Its higher gm/id is most of the first-stage gain,
+* and its lower source-gate voltage gives the tail 60 mV more room at the slow corner, where the
+* tail's output conductance feeds the positive common-mode loop through the integrating capacitors.
+xm1 d1a gp ts ts sg13_lv_pmos w=128u l=0.8u ng=32
+xm2 d1b gn ts ts sg13_lv_pmos w=128u l=0.8u ng=32
+* loads, 3 um fingers as in xm3r
+* lv nmos output resistance is poor at 0.4 V and improves little with length. w/l=2 at l=6u is the
+* best found at the fast corner without more than 2.25 times the old gate area on cm1.
+xm3 d1a cm1 vss vss sg13_lv_nmos w=12u l=6u ng=4
+xm4 d1b cm1 vss vss sg13_lv_nmos w=12u l=6u ng=4
 
 * load reference for the first-stage cmfb
 * the feed passes a quarter-size copy of the pair at vcm, so it sees the tail's drain voltage
+* xmpr is eight of the pair's 32 fingers
 * xmr1 and xmr1c are one tail unit
 xmr1 trc ibias vdd vdd sg13_lv_pmos w=8u l=2u ng=1
 xmr1c tr ibias trc vdd sg13_lv_pmos w=32u l=1u ng=4
-xmpr vbn1 vcm tr tr sg13_lv_pmos w=8u l=0.8u ng=2
+xmpr vbn1 vcm tr tr sg13_lv_pmos w=32u l=0.8u ng=8
 * one load finger at the load's current density
 * 11 kOhm puts the finger's drain about 57 mV below its gate, near the second-stage gate level
 * where the loads work. As a plain diode it gave a gate level 2.3 mV short of the loads' need at
 * the fast corner, so the second-stage gates missed vrep and the output common mode followed.
-xm3r vbn1d vbn1 vss vss sg13_lv_nmos w=2u l=4u ng=1
+xm3r vbn1d vbn1 vss vss sg13_lv_nmos w=3u l=6u ng=1
 xrr vbn1 vbn1d vss rppd w=0.5u l=22u
 
 * second-stage gate level for the first-stage cmfb
 * A servo moves vrep until a one-finger copy of the output stage balances with its drain at vcm.
 * A diode copy would sit at its own gate voltage, up to 90 mV from vcm at the corners, and the
 * output stage would then need a different current, which init pushes into vcm.
-xmr2 rx ibias vdd vdd sg13_lv_pmos w=4u l=1u ng=1
+xmr2 rx ibias vdd vdd sg13_lv_pmos w=6u l=1.5u ng=1
 xm6r rx vrep vss vss sg13_lv_nmos w=2u l=2u ng=1
 xmst rt ibias vdd vdd sg13_lv_pmos w=16u l=2u ng=2
 xmsa rd rx rt rt sg13_lv_pmos w=8u l=0.8u ng=1
@@ -56,15 +62,17 @@ xcsv4 rx vss cap_cmim w=12.8u l=12.8u
 * l=2u for output resistance, w/l=10 keeps the gate level at 0.35 V or more at the fast corner
 xm6p outp g6p vss vss sg13_lv_nmos w=20u l=2u ng=10
 xm6n outn g6n vss vss sg13_lv_nmos w=20u l=2u ng=10
-* 4u/1u fingers carry 5 uA each from the 8u/2u diode, 50 uA per side
-xm7p outp cmo vdd vdd sg13_lv_pmos w=40u l=1u ng=10
-xm7n outn cmo vdd vdd sg13_lv_pmos w=40u l=1u ng=10
+* 6u/1.5u fingers carry 5 uA each from the 8u/2u diode, 50 uA per side
+* l=1.5u for output resistance, more would load cmo against its 0.25 pF sense capacitors
+xm7p outp cmo vdd vdd sg13_lv_pmos w=60u l=1.5u ng=10
+xm7n outn cmo vdd vdd sg13_lv_pmos w=60u l=1.5u ng=10
 
 * miller compensation behind the output chopper
 * about 3.1 kOhm, above 1/gm of xm6p, puts the zero in the left half plane near the output pole
 xrzp g6p zp vss rppd w=0.5u l=6u
 xrzn g6n zn vss rppd w=0.5u l=6u
-* 2 pF per side for the sampled op-amp noise
+* 2.5 pF per side, at least 2 pF for the sampled op-amp noise, and scaled with the pair's gm
+* to hold the crossover and the phase margin of A3's hold phase
 xccp1 zp outp cap_cmim w=12.8u l=12.8u
 xccp2 zp outp cap_cmim w=12.8u l=12.8u
 xccp3 zp outp cap_cmim w=12.8u l=12.8u
@@ -73,6 +81,8 @@ xccp5 zp outp cap_cmim w=12.8u l=12.8u
 xccp6 zp outp cap_cmim w=12.8u l=12.8u
 xccp7 zp outp cap_cmim w=12.8u l=12.8u
 xccp8 zp outp cap_cmim w=12.8u l=12.8u
+xccp9 zp outp cap_cmim w=12.8u l=12.8u
+xccp10 zp outp cap_cmim w=12.8u l=12.8u
 xccn1 zn outn cap_cmim w=12.8u l=12.8u
 xccn2 zn outn cap_cmim w=12.8u l=12.8u
 xccn3 zn outn cap_cmim w=12.8u l=12.8u
@@ -81,6 +91,8 @@ xccn5 zn outn cap_cmim w=12.8u l=12.8u
 xccn6 zn outn cap_cmim w=12.8u l=12.8u
 xccn7 zn outn cap_cmim w=12.8u l=12.8u
 xccn8 zn outn cap_cmim w=12.8u l=12.8u
+xccn9 zn outn cap_cmim w=12.8u l=12.8u
+xccn10 zn outn cap_cmim w=12.8u l=12.8u
 
 * input chopper, chop1 straight, chop2 crossed
 * nmos alone at vcm, about 1 kOhm at the slow corner against the pair's gate capacitance
@@ -150,10 +162,13 @@ xsohp robn phi2_b cmo vdd sg13_lv_pmos w=0.5u l=0.13u
 * init
 * The inputs are tied too, since no network switch reaches a summing node during reset,
 * and the second-stage gates go to vrep so the output stage does not fight the output ties.
-xiopn outp init vcm vss sg13_lv_nmos w=2u l=0.13u
-xiopp outp init_b vcm vdd sg13_lv_pmos w=2u l=0.13u
-xionn outn init vcm vss sg13_lv_nmos w=2u l=0.13u
-xionp outn init_b vcm vdd sg13_lv_pmos w=2u l=0.13u
+* The outputs go to the servo's replica drain rx, not to vcm. The servo then holds them at vcm by
+* moving vrep, and the output stages' current error no longer flows into the vcm divider, which
+* it pulled to 0.12 V during reset at the slow corner.
+xiopn outp init rx vss sg13_lv_nmos w=2u l=0.13u
+xiopp outp init_b rx vdd sg13_lv_pmos w=2u l=0.13u
+xionn outn init rx vss sg13_lv_nmos w=2u l=0.13u
+xionp outn init_b rx vdd sg13_lv_pmos w=2u l=0.13u
 xiip inp init vcm vss sg13_lv_nmos w=0.5u l=0.13u
 xiin inn init vcm vss sg13_lv_nmos w=0.5u l=0.13u
 xig6p g6p init vrep vss sg13_lv_nmos w=1u l=0.13u

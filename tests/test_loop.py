@@ -45,6 +45,33 @@ def test_held_impedance_equals_grounding_the_control_node():
         loop.held_impedance(z[0, 0], z[0, 1], z[1, 0], 0)
 
 
+def servo_impedances(frequency, gm_a, gm_b):
+    # port node 0 drives control node 1 through -gm_a, which feeds back into node 0 through gm_b
+    s = 2j * np.pi * frequency
+    y0 = 1e-6 + s * 1e-12
+    y1 = 40e-6 + s * 0.4e-12
+    z = np.empty((len(frequency), 2, 2), dtype=complex)
+    for k in range(len(frequency)):
+        z[k] = np.linalg.inv(np.array([[y0[k], -gm_b], [gm_a, y1[k]]]))
+    return z, gm_a * gm_b / (y0 * y1)
+
+
+def test_held_loop_margin_of_a_servo():
+    frequency = np.logspace(1, 10, 901)
+    z, loop_gain = servo_impedances(frequency, 50e-6, 40e-6)
+    found = loop.held_loop_margin(frequency, z[:, 0, 0], z[:, 0, 1], z[:, 1, 0], z[:, 1, 1])
+    expected = loop.margin(frequency, loop_gain)[1]
+    assert found == pytest.approx(expected, abs=0.05)
+    assert 30 < expected < 80
+    # four times the forward transconductance pushes the crossover towards the second pole
+    z, _ = servo_impedances(frequency, 200e-6, 40e-6)
+    assert loop.held_loop_margin(frequency, z[:, 0, 0], z[:, 0, 1], z[:, 1, 0], z[:, 1, 1]) < expected - 10
+    # a positive loop is refused
+    z, _ = servo_impedances(frequency, -50e-6, 40e-6)
+    with pytest.raises(loop.LoopError):
+        loop.held_loop_margin(frequency, z[:, 0, 0], z[:, 0, 1], z[:, 1, 0], z[:, 1, 1])
+
+
 def two_pole(frequency, a0, p1, p2):
     s = 1j * frequency
     return a0 / ((1 + s / p1) * (1 + s / p2))
