@@ -7,4 +7,4 @@ At the slow corner the clocked transient had not recovered from reset. While ini
 
 At the fast corner the frozen nodes drift by leakage through the open CMFB and summing-node switches. The output common mode fell from -4.8 mV at the last phase edge to -7.8 mV after 1.3 us. The holds are now sampled 0.2 us after the last phase edge, which is more than the op-amp's own settling time at the slow corner.
 
-The reset current into vcm is a property of the op-amp's init scheme and also lengthens the whole filter's start-up at the slow corner. It is not yet fixed.
+The reset current into vcm was a property of the op-amp's init scheme and also lengthened the whole filter's start-up at the slow corner. It went away when the output init ties were moved from vcm to the servo's replica drain (see Start-up longer than budgeted at the slow corner).

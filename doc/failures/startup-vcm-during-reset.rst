@@ -25,4 +25,25 @@ Most of the current went away with the load-reference fix for the fast corner (s
      - 0.135 V
      - 0.339 V
 
-With this change filter_tone starts up in 7.76 us at the slow corner (schematic, reltol 5e-4), 4.25 us at the typical corner and 3.75 us at the fast corner. The slow corner still misses the 5 us budget, and the init scheme itself is unchanged.
+With this change filter_tone starts up in 7.76 us at the slow corner (schematic, reltol 5e-4), 4.25 us at the typical corner and 3.75 us at the fast corner. The slow corner still missed the 5 us budget.
+
+Latched reset state
+-------------------
+
+A nominal filter_offset run at the slow corner (no mismatch, schematic) still gave 5.26 us, with every common mode 230 mV below its final value when reset ended. A replay of its first 4 us showed why. Just after the supply ramp the loads' gate level lags, the first stage drives the second-stage gates about 20 mV above vrep, and the six output stages pull vcm from 0.29 V down to 0.12 V through their init ties. With vcm that low the replica balances at 0.12 V, vrep rises to match, and the first stage keeps the gates about 10 mV above it, so vcm stays down until reset ends and then needs about 3 us to return. Any output-stage current error is multiplied by the divider's 27 kOhm, so no size of the init switches can hold vcm while the outputs are tied to it.
+
+The output init switches now tie the outputs to the servo's replica drain rx instead of vcm. During reset the output stages then join the replica, the servo holds their common drain at vcm by moving vrep, and no current reaches the divider. In the same replay vcm stood at 0.356 V at the end of reset (vdd/3 is 0.36 V), and the nominal slow-corner start-up fell to 2.76 us with the first op-amp. The first stage still drives a few microamperes into vrep through the gate ties, which limits how fast vrep can fall, so the outputs are released at about 0.25 V after the supply ramp has pulled them down, and the output CMFB removes the rest within about two microseconds.
+
+With the op-amp as changed for DC gain, filter_offset gives these start-up times (nominal, no mismatch, schematic, ``signoff sim signoff/rampf.toml filter_offset --corner NAME --samples 0``):
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - offset_startup_us
+   * - tt
+     - 3.25
+   * - slow
+     - 3.76
+   * - fast
+     - 2.75
