@@ -71,113 +71,63 @@ xnet2 v1p v1n sump2 sumn2 v2p v2n sump3 sumn3 outp outn vcm phi1 phi1_b phi1d ph
 cloadp outp 0 2p
 cloadn outn 0 2p
 
+* loop cut of one op-amp
+* The op-amp is placed beside the cut rather than inside it, so its labelled inner nets keep
+* their names (v(xa1.g6p)) in the extracted netlist too, and reach the cut through ports.
+.subckt loop_cut ap an bp bn loadp loadn sump sumn g6p g6n cmo cm1 rx vrep
+
+* injections at the break, drives into the inner nets
+vinjp bp ap dc 0 ac 0
+vinjn bn an dc 0 ac 0
+iinjp 0 bp dc 0 ac 0
+iinjn 0 bn dc 0 ac 0
+vsenp bp loadp 0
+vsenn bn loadn 0
+ifsp 0 g6p dc 0 ac 0
+ifsn 0 g6n dc 0 ac 0
+ictlo 0 cmo dc 0 ac 0
+ictlf 0 cm1 dc 0 ac 0
+isrx 0 rx dc 0 ac 0
+isvr 0 vrep dc 0 ac 0
+
+* holds: battery, switch resistor (1e18 ohm in the transient), 1e12 H
+ehsp hspa 0 an 0 1
+vhsp hspa hspb 0
+rhsp hspb hspc 1e18
+lhsp hspc sump 1e12
+ehsn hsna 0 ap 0 1
+vhsn hsna hsnb 0
+rhsn hsnb hsnc 1e18
+lhsn hsnc sumn 1e12
+ehop hop 0 ap 0 0.5
+ehon hoa hop an 0 0.5
+vho hoa hob 0
+rho hob hoc 1e18
+lho hoc cmo 1e12
+ehfp hfp 0 g6p 0 0.5
+ehfn hfa hfp g6n 0 0.5
+vhf hfa hfb 0
+rhf hfb hfc 1e18
+lhf hfc cm1 1e12
+.ends
+
 * A1, its output ap1 an1 is broken from the network at bp1 bn1
 xa1 sump1 sumn1 ap1 an1 vcm ibias1 phi1 phi1_b phi2 phi2_b chop1 chop1_b chop2 chop2_b init init_b vdd vss
 + rampf_opamp
-vinjp1 bp1 ap1 dc 0 ac 0
-vinjn1 bn1 an1 dc 0 ac 0
-iinjp1 0 bp1 dc 0 ac 0
-iinjn1 0 bn1 dc 0 ac 0
-vsenp1 bp1 v1p 0
-vsenn1 bn1 v1n 0
-ifsp1 0 xa1.g6p dc 0 ac 0
-ifsn1 0 xa1.g6n dc 0 ac 0
-ictlo1 0 xa1.cmo dc 0 ac 0
-ictlf1 0 xa1.cm1 dc 0 ac 0
-isrx1 0 xa1.rx dc 0 ac 0
-isvr1 0 xa1.vrep dc 0 ac 0
-
-* A1 holds: battery, switch resistor (1e18 ohm in the transient), 1e12 H
-ehsp1 hsp1a 0 an1 0 1
-vhsp1 hsp1a hsp1b 0
-rhsp1 hsp1b hsp1c 1e18
-lhsp1 hsp1c sump1 1e12
-ehsn1 hsn1a 0 ap1 0 1
-vhsn1 hsn1a hsn1b 0
-rhsn1 hsn1b hsn1c 1e18
-lhsn1 hsn1c sumn1 1e12
-ehop1 hop1 0 ap1 0 0.5
-ehon1 ho1a hop1 an1 0 0.5
-vho1 ho1a ho1b 0
-rho1 ho1b ho1c 1e18
-lho1 ho1c xa1.cmo 1e12
-ehfp1 hfp1 0 xa1.g6p 0 0.5
-ehfn1 hf1a hfp1 xa1.g6n 0 0.5
-vhf1 hf1a hf1b 0
-rhf1 hf1b hf1c 1e18
-lhf1 hf1c xa1.cm1 1e12
+xl1 ap1 an1 bp1 bn1 v1p v1n sump1 sumn1 xa1.g6p xa1.g6n xa1.cmo xa1.cm1 xa1.rx xa1.vrep
++ loop_cut
 
 * A2, its output ap2 an2 is broken from the network at bp2 bn2
 xa2 sump2 sumn2 ap2 an2 vcm ibias2 phi1 phi1_b phi2 phi2_b chop1 chop1_b chop2 chop2_b init init_b vdd vss
 + rampf_opamp
-vinjp2 bp2 ap2 dc 0 ac 0
-vinjn2 bn2 an2 dc 0 ac 0
-iinjp2 0 bp2 dc 0 ac 0
-iinjn2 0 bn2 dc 0 ac 0
-vsenp2 bp2 v2p 0
-vsenn2 bn2 v2n 0
-ifsp2 0 xa2.g6p dc 0 ac 0
-ifsn2 0 xa2.g6n dc 0 ac 0
-ictlo2 0 xa2.cmo dc 0 ac 0
-ictlf2 0 xa2.cm1 dc 0 ac 0
-isrx2 0 xa2.rx dc 0 ac 0
-isvr2 0 xa2.vrep dc 0 ac 0
-
-* A2 holds: battery, switch resistor (1e18 ohm in the transient), 1e12 H
-ehsp2 hsp2a 0 an2 0 1
-vhsp2 hsp2a hsp2b 0
-rhsp2 hsp2b hsp2c 1e18
-lhsp2 hsp2c sump2 1e12
-ehsn2 hsn2a 0 ap2 0 1
-vhsn2 hsn2a hsn2b 0
-rhsn2 hsn2b hsn2c 1e18
-lhsn2 hsn2c sumn2 1e12
-ehop2 hop2 0 ap2 0 0.5
-ehon2 ho2a hop2 an2 0 0.5
-vho2 ho2a ho2b 0
-rho2 ho2b ho2c 1e18
-lho2 ho2c xa2.cmo 1e12
-ehfp2 hfp2 0 xa2.g6p 0 0.5
-ehfn2 hf2a hfp2 xa2.g6n 0 0.5
-vhf2 hf2a hf2b 0
-rhf2 hf2b hf2c 1e18
-lhf2 hf2c xa2.cm1 1e12
+xl2 ap2 an2 bp2 bn2 v2p v2n sump2 sumn2 xa2.g6p xa2.g6n xa2.cmo xa2.cm1 xa2.rx xa2.vrep
++ loop_cut
 
 * A3, its output ap3 an3 is broken from the network at bp3 bn3
 xa3 sump3 sumn3 ap3 an3 vcm ibias3 phi1 phi1_b phi2 phi2_b chop1 chop1_b chop2 chop2_b init init_b vdd vss
 + rampf_opamp
-vinjp3 bp3 ap3 dc 0 ac 0
-vinjn3 bn3 an3 dc 0 ac 0
-iinjp3 0 bp3 dc 0 ac 0
-iinjn3 0 bn3 dc 0 ac 0
-vsenp3 bp3 outp 0
-vsenn3 bn3 outn 0
-ifsp3 0 xa3.g6p dc 0 ac 0
-ifsn3 0 xa3.g6n dc 0 ac 0
-ictlo3 0 xa3.cmo dc 0 ac 0
-ictlf3 0 xa3.cm1 dc 0 ac 0
-isrx3 0 xa3.rx dc 0 ac 0
-isvr3 0 xa3.vrep dc 0 ac 0
-
-* A3 holds: battery, switch resistor (1e18 ohm in the transient), 1e12 H
-ehsp3 hsp3a 0 an3 0 1
-vhsp3 hsp3a hsp3b 0
-rhsp3 hsp3b hsp3c 1e18
-lhsp3 hsp3c sump3 1e12
-ehsn3 hsn3a 0 ap3 0 1
-vhsn3 hsn3a hsn3b 0
-rhsn3 hsn3b hsn3c 1e18
-lhsn3 hsn3c sumn3 1e12
-ehop3 hop3 0 ap3 0 0.5
-ehon3 ho3a hop3 an3 0 0.5
-vho3 ho3a ho3b 0
-rho3 ho3b ho3c 1e18
-lho3 ho3c xa3.cmo 1e12
-ehfp3 hfp3 0 xa3.g6p 0 0.5
-ehfn3 hf3a hfp3 xa3.g6n 0 0.5
-vhf3 hf3a hf3b 0
-rhf3 hf3b hf3c 1e18
-lhf3 hf3c xa3.cm1 1e12
+xl3 ap3 an3 bp3 bn3 outp outn sump3 sumn3 xa3.g6p xa3.g6n xa3.cmo xa3.cm1 xa3.rx xa3.vrep
++ loop_cut
 
 .control
 set wr_singlescale
@@ -243,63 +193,63 @@ foreach n 1 2 3 4
     let hsn = op - sn
     let ho = (op + on)/2 - cmo
     let hf = (g6p + g6n)/2 - cm1
-    alter vhsp{$k} dc = $&hsp
-    alter vhsn{$k} dc = $&hsn
-    alter vho{$k} dc = $&ho
-    alter vhf{$k} dc = $&hf
-    alter rhsp{$k} resistance = 1m
-    alter rhsn{$k} resistance = 1m
-    alter rho{$k} resistance = 1m
-    alter rhf{$k} resistance = 1m
+    alter v.xl{$k}.vhsp dc = $&hsp
+    alter v.xl{$k}.vhsn dc = $&hsn
+    alter v.xl{$k}.vho dc = $&ho
+    alter v.xl{$k}.vhf dc = $&hf
+    alter r.xl{$k}.rhsp resistance = 1m
+    alter r.xl{$k}.rhsn resistance = 1m
+    alter r.xl{$k}.rho resistance = 1m
+    alter r.xl{$k}.rhf resistance = 1m
   end
   save all
   op
   write {$tag}_op.raw all
   foreach k 1 2 3
     * differential loop, series voltage then shunt current at the break
-    alter vinjp{$k} acmag = 0.5
-    alter vinjn{$k} acmag = -0.5
+    alter v.xl{$k}.vinjp acmag = 0.5
+    alter v.xl{$k}.vinjn acmag = -0.5
     ac dec 20 10 2g
     write a{$k}_{$tag}_dv.raw v(ap{$k}) v(an{$k}) v(bp{$k}) v(bn{$k}) v(sump{$k}) v(sumn{$k})
-    alter vinjp{$k} acmag = 0
-    alter vinjn{$k} acmag = 0
-    alter iinjp{$k} acmag = 0.5
-    alter iinjn{$k} acmag = -0.5
+    alter v.xl{$k}.vinjp acmag = 0
+    alter v.xl{$k}.vinjn acmag = 0
+    alter i.xl{$k}.iinjp acmag = 0.5
+    alter i.xl{$k}.iinjn acmag = -0.5
     ac dec 20 10 2g
-    write a{$k}_{$tag}_di.raw i(vinjp{$k}) i(vinjn{$k}) i(vsenp{$k}) i(vsenn{$k})
+    write a{$k}_{$tag}_di.raw i(v.xl{$k}.vinjp) i(v.xl{$k}.vinjn) i(v.xl{$k}.vsenp) i(v.xl{$k}.vsenn)
 
     * common-mode loops, current into the port and then into the control node
-    alter iinjn{$k} acmag = 0.5
+    alter i.xl{$k}.iinjn acmag = 0.5
     ac dec 20 10 2g
     write a{$k}_{$tag}_cmo_port.raw v(bp{$k}) v(bn{$k}) v(xa{$k}.cmo)
-    alter iinjp{$k} acmag = 0
-    alter iinjn{$k} acmag = 0
-    alter ictlo{$k} acmag = 1
+    alter i.xl{$k}.iinjp acmag = 0
+    alter i.xl{$k}.iinjn acmag = 0
+    alter i.xl{$k}.ictlo acmag = 1
     ac dec 20 10 2g
     write a{$k}_{$tag}_cmo_control.raw v(bp{$k}) v(bn{$k}) v(xa{$k}.cmo)
-    alter ictlo{$k} acmag = 0
-    alter ifsp{$k} acmag = 0.5
-    alter ifsn{$k} acmag = 0.5
+    alter i.xl{$k}.ictlo acmag = 0
+    alter i.xl{$k}.ifsp acmag = 0.5
+    alter i.xl{$k}.ifsn acmag = 0.5
     ac dec 20 10 2g
     write a{$k}_{$tag}_cm1_port.raw v(xa{$k}.g6p) v(xa{$k}.g6n) v(xa{$k}.cm1)
-    alter ifsp{$k} acmag = 0
-    alter ifsn{$k} acmag = 0
-    alter ictlf{$k} acmag = 1
+    alter i.xl{$k}.ifsp acmag = 0
+    alter i.xl{$k}.ifsn acmag = 0
+    alter i.xl{$k}.ictlf acmag = 1
     ac dec 20 10 2g
     write a{$k}_{$tag}_cm1_control.raw v(xa{$k}.g6p) v(xa{$k}.g6n) v(xa{$k}.cm1)
-    alter ictlf{$k} acmag = 0
+    alter i.xl{$k}.ictlf acmag = 0
 
     * Replica servo, current into the replica drain and then into vrep. No chopper reaches
     * the servo, so it is run in the chop1 states alone.
     if $n eq 1 or $n eq 2
-      alter isrx{$k} acmag = 1
+      alter i.xl{$k}.isrx acmag = 1
       ac dec 20 10 2g
       write a{$k}_{$tag}_servo_port.raw v(xa{$k}.rx) v(xa{$k}.vrep)
-      alter isrx{$k} acmag = 0
-      alter isvr{$k} acmag = 1
+      alter i.xl{$k}.isrx acmag = 0
+      alter i.xl{$k}.isvr acmag = 1
       ac dec 20 10 2g
       write a{$k}_{$tag}_servo_control.raw v(xa{$k}.rx) v(xa{$k}.vrep)
-      alter isvr{$k} acmag = 0
+      alter i.xl{$k}.isvr acmag = 0
     end
   end
 end

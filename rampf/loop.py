@@ -194,12 +194,13 @@ def analyse_case(folder, amp, tag, servo=True):
     driver = dv[f"v(ap{amp})"] - dv[f"v(an{amp})"]
     load = dv[f"v(bp{amp})"] - dv[f"v(bn{amp})"]
     inputs = dv[f"v(sump{amp})"] - dv[f"v(sumn{amp})"]
-    frequency_i, di = read_ac(f"{stem}_di.raw", [f"i(vinjp{amp})", f"i(vinjn{amp})",
-                                                 f"i(vsenp{amp})", f"i(vsenn{amp})"])
+    cut = f"v.xl{amp}"
+    frequency_i, di = read_ac(f"{stem}_di.raw", [f"i({cut}.vinjp)", f"i({cut}.vinjn)",
+                                                 f"i({cut}.vsenp)", f"i({cut}.vsenn)"])
     if len(frequency_i) != len(frequency) or not np.allclose(frequency_i, frequency):
         raise LoopError(f"{stem}: the two injections use different frequencies")
-    into_driver = di[f"i(vinjp{amp})"] - di[f"i(vinjn{amp})"]
-    into_load = di[f"i(vsenp{amp})"] - di[f"i(vsenn{amp})"]
+    into_driver = di[f"i({cut}.vinjp)"] - di[f"i({cut}.vinjn)"]
+    into_load = di[f"i({cut}.vsenp)"] - di[f"i({cut}.vsenn)"]
     loop_gain = tian(-driver / load, into_driver / into_load)
     crossover, phase_margin = margin(frequency, loop_gain, LEAKAGE_CORNER)
     gain = driver / inputs
