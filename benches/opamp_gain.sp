@@ -5,8 +5,8 @@ opamp_gain: DC gain of A3 in its hold phase (phi1, chop1 frozen), the op-amp's h
 .include spice/rampf_integrator_network.spice
 .include spice/rampf_biquad_network.spice
 
-* gmin stepping finds the held operating point, plain iterations do not
-.option noopiter
+* The held operating point keeps ngspice's default plain iterations ahead of gmin stepping.
+* With noopiter every stepping method failed at the slow corner on the extraction.
 
 * supply, bias and common mode
 vdd vdd 0 {vdd}

@@ -1,7 +1,7 @@
 Op-amp layout
 =============
 
-rampf_opamp is drawn by a klayout.db script that places the SG13G2 PCells and draws every wire itself. ``make layout`` writes the GDS into the build folder and ``make plot`` renders the picture below. The cell is 174 um wide and 141 um tall, and is symmetric about a vertical axis, with the p side of every differential pair on the left.
+rampf_opamp is drawn by a klayout.db script that places the SG13G2 PCells and draws every wire itself. ``make layout`` writes the GDS into the build folder and ``make plot`` renders the picture below. The cell is 160 um wide and 144 um tall, and is symmetric about a vertical axis, with the p side of every differential pair on the left.
 
 .. image:: rampf_opamp_layout.png
 
@@ -20,7 +20,7 @@ The core is a stack of device rows, read from the top:
    * - Input chopper
      - two mirrored two-finger chains (gp, inp, gn and gp, inn, gn), the summing-node init switches outside them
    * - Pair, two rows
-     - xm1 and xm2 common-centroid, ABBA over BAAB with a shorted dummy finger at each end, in a ts well with its own tap ring, and the self-cascode tail (xmtc over xmt) split into halves on either side, each half in a vdd well with a ring
+     - xm1 and xm2 common-centroid, ABBA four times over BAAB four times (32 fingers a device) with a shorted dummy finger at each end, in a ts well with its own tap ring, and the self-cascode tail (xmtc and xmt) split into quarters, one of each beside the pair in every row and on either side, in vdd wells with rings
    * - Loads
      - xm3 and xm4 as ABBA with shorted dummies, centred on the axis, xm3r beside them
    * - Output chopper
@@ -34,7 +34,7 @@ The core is a stack of device rows, read from the top:
 
 The chopper gates face the pair gates and the output chopper faces the load drains across a single channel, so gp, gn, d1a and d1b stay short. The input pair is centred under the input chopper, and the tail halves and loads sit symmetric about the same axis. A substrate ring surrounds the core, with two more substrate strips across it between the NMOS rows.
 
-Each side carries a capacitor array of 0.25 pF units. The eight Miller units of that side form a 2 by 4 block with a common bottom plate, on the outside. The CMFB sense and refresh units of the side (xcso, xcro, xcs1, xcr1) and half of the servo capacitor face the core in the inner column. The two arrays, and with them the Miller capacitors and the CMFB capacitor pairs, are mirror images about the axis.
+Each side carries a capacitor array of 0.25 pF units. The ten Miller units of that side fill the outer column of eight and the top two places of the inner column, with one bottom plate across both. The CMFB sense and refresh units of the side (xcso, xcro, xcs1, xcr1) and half of the servo capacitor face the core in the rest of the inner column. The two arrays, and with them the Miller capacitors and the CMFB capacitor pairs, are mirror images about the axis.
 
 Wiring
 ------
@@ -48,7 +48,7 @@ The device sizes stand in one table at the top of the script, in the schematic's
 Extracted capacitance
 ---------------------
 
-The figures below are the wiring capacitance of the capacitance-only extraction, summed over every coupling of the net, from the sign-off run of the drawn op-amp's configuration on this layout (SIGNOFF PASS, all three corners). The schematic carries no wire estimate inside the op-amp. The networks carry 25 fF on each summing node for the wiring outside it.
+The figures below are the wiring capacitance of the capacitance-only extraction, summed over every coupling of the net, from ``make extract`` on this layout (build/extracted/rampf_opamp.spice, before the fingers are merged). The schematic carries no wire estimate inside the op-amp. The networks carry 25 fF on each summing node for the wiring outside it.
 
 .. list-table::
    :header-rows: 1
@@ -59,38 +59,46 @@ The figures below are the wiring capacitance of the capacitance-only extraction,
      - Largest couplings (fF)
    * - d1a
      - none
-     - 13.1
-     - vss 3.0, ts 2.8, d1b 2.4
+     - 31.0
+     - ts 10.4, d1b 6.3, gp 4.4
    * - d1b
      - none
-     - 12.1
-     - ts 3.3, d1a 2.4, gn 1.7
+     - 29.7
+     - ts 12.2, d1a 6.3, gn 4.3
    * - gp
      - none
-     - 17.8
-     - ts 7.5, gn 4.6, vss 1.8
+     - 55.4
+     - ts 26.8, gn 13.3, d1a 4.4
    * - gn
      - none
-     - 18.2
-     - ts 7.4, gp 4.6, vss 1.8
+     - 55.1
+     - ts 25.3, gp 13.3, vss 6.7
    * - g6p
      - none
-     - 29.6
-     - vss 13.9, r1ap 2.3, robp 1.7
+     - 30.8
+     - vss 14.3, r1ap 2.3, cm1 1.9
    * - g6n
      - none
-     - 28.8
-     - vss 13.6, r1an 2.3, cm1 1.7
+     - 29.8
+     - vss 14.1, r1an 2.3, outn 2.0
    * - inp
      - none (25 in the network)
      - 3.5
-     - vss 1.1, gp 0.8, gn 0.6
+     - vss 1.1, gp 0.7, gn 0.6
    * - inn
      - none (25 in the network)
      - 4.0
-     - vss 1.1, gn 0.9, gp 0.8
+     - vss 1.1, gn 1.0, gp 0.7
+   * - outp
+     - none (2 pF load on A3)
+     - 91.4
+     - vss 35.4, zp 22.4, vdd 8.7
+   * - outn
+     - none (2 pF load on A3)
+     - 88.0
+     - vss 33.5, zn 22.4, vdd 6.5
 
-The whole cell has 919 fF of extracted wiring capacitance.
+The whole cell has 1085 fF of extracted wiring capacitance. The wide input pair puts most of it on gp, gn and the first-stage drains, where the pair's own gate and junction capacitance is larger still.
 
 DC gain
 -------
@@ -105,19 +113,19 @@ The configuration of the drawn op-amp runs the DC-gain deck under the bench name
      - Extracted (dB)
      - Input / output common mode, extracted (mV)
    * - tt
-     - 61.85
-     - 61.84
-     - -0.59 / -0.36
+     - 66.32
+     - 66.35
+     - 2.36 / 1.93
    * - slow
-     - 62.14
-     - 62.15
-     - 2.58 / 2.68
+     - 66.71
+     - 66.74
+     - 3.31 / 3.04
    * - fast
-     - 61.19
-     - 61.21
-     - -0.45 / -0.90
+     - 65.52
+     - 65.56
+     - 0.85 / -0.19
 
-The schematic column comes from the same configuration with the layout key left empty, and the extracted column from the sign-off run above. The specification asks for at least 60 dB.
+The extracted column comes from ``signoff run signoff/opamp.toml`` on this layout (SIGNOFF PASS), and the schematic column from ``signoff sim signoff/opamp.toml opamp_loop --schematic`` of the same decks. The specification asks for at least 60 dB.
 
 Planted fault
 -------------

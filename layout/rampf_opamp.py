@@ -10,16 +10,16 @@ SIZES = {
     "xmb": ("pmos", "8u", "2u", 1),
     "xmt": ("pmos", "64u", "2u", 8),
     "xmtc": ("pmos", "256u", "1u", 32),
-    "xm1": ("pmos", "32u", "0.8u", 8),
-    "xm2": ("pmos", "32u", "0.8u", 8),
-    "xm3": ("nmos", "8u", "4u", 4),
-    "xm4": ("nmos", "8u", "4u", 4),
+    "xm1": ("pmos", "128u", "0.8u", 32),
+    "xm2": ("pmos", "128u", "0.8u", 32),
+    "xm3": ("nmos", "12u", "6u", 4),
+    "xm4": ("nmos", "12u", "6u", 4),
     "xmr1": ("pmos", "8u", "2u", 1),
     "xmr1c": ("pmos", "32u", "1u", 4),
-    "xmpr": ("pmos", "8u", "0.8u", 2),
-    "xm3r": ("nmos", "2u", "4u", 1),
+    "xmpr": ("pmos", "32u", "0.8u", 8),
+    "xm3r": ("nmos", "3u", "6u", 1),
     "xrr": ("rppd", "0.5u", "22u"),
-    "xmr2": ("pmos", "4u", "1u", 1),
+    "xmr2": ("pmos", "6u", "1.5u", 1),
     "xm6r": ("nmos", "2u", "2u", 1),
     "xmst": ("pmos", "16u", "2u", 2),
     "xmsa": ("pmos", "8u", "0.8u", 1),
@@ -29,12 +29,12 @@ SIZES = {
     "xcsv": ("cmim", "12.8u", "12.8u", 4),
     "xm6p": ("nmos", "20u", "2u", 10),
     "xm6n": ("nmos", "20u", "2u", 10),
-    "xm7p": ("pmos", "40u", "1u", 10),
-    "xm7n": ("pmos", "40u", "1u", 10),
+    "xm7p": ("pmos", "60u", "1.5u", 10),
+    "xm7n": ("pmos", "60u", "1.5u", 10),
     "xrzp": ("rppd", "0.5u", "6u"),
     "xrzn": ("rppd", "0.5u", "6u"),
-    "xccp": ("cmim", "12.8u", "12.8u", 8),
-    "xccn": ("cmim", "12.8u", "12.8u", 8),
+    "xccp": ("cmim", "12.8u", "12.8u", 10),
+    "xccn": ("cmim", "12.8u", "12.8u", 10),
     "xci1": ("nmos", "2u", "0.13u", 1),
     "xci2": ("nmos", "2u", "0.13u", 1),
     "xci3": ("nmos", "2u", "0.13u", 1),
@@ -527,15 +527,17 @@ def build_rows():
                                       Gap(GAP), chopper_inn, Gap(GAP),
                                       device("xiin", "inn", "init", "vcm", flip=True)]], anchor=(2, 4))
 
-    # pair in two rows, tail halves on either side in wells of their own
+    # pair in two rows, the tail in quarters beside it, each side in a well of its own
     first = ("xm1", "d1a", "gp", "ts")
     second = ("xm2", "d1b", "gn", "ts")
-    cascode_left, cascode_right = split("xmtc", "ts", "ibias", "tsc", 2)
-    tail_left, tail_right = split("xmt", "tsc", "ibias", "vdd", 2)
-    row_d = Row("pair_top", 1, [[cascode_left], [common_centroid(first, second, "ABBA", "ts", rows=2)],
-                                [cascode_right]])
-    row_e = Row("pair_bottom", -1, [[tail_left], [common_centroid(first, second, "BAAB", "ts", rows=2)],
-                                    [tail_right]])
+    cascode = split("xmtc", "ts", "ibias", "tsc", 4)
+    tail = split("xmt", "tsc", "ibias", "vdd", 4)
+    rows = []
+    for index, (name, sense, letters) in enumerate((("pair_top", 1, "ABBA"), ("pair_bottom", -1, "BAAB"))):
+        pair = common_centroid(first, second, letters * 4, "ts", rows=2)
+        rows.append(Row(name, sense, [[tail[2 * index], Gap(GAP), cascode[2 * index]], [pair],
+                                      [cascode[2 * index + 1], Gap(GAP), tail[2 * index + 1]]]))
+    row_d, row_e = rows
 
     # first-stage loads, the reference finger beside them
     loads = common_centroid(("xm3", "d1a", "cm1", "vss"), ("xm4", "d1b", "cm1", "vss"), "ABBA", "vss")
@@ -557,7 +559,7 @@ def build_rows():
                                      Resistor("xrzn", "g6n", "zn", 1, -1)]])
 
     # cmfb and init switches, each nmos under its pmos so shared nets line up
-    left = [("xiopn", "xiopp", "outp", "vcm", "init"), ("xsoen", "xsoep", "roap", "outp", "phi2"),
+    left = [("xiopn", "xiopp", "outp", "rx", "init"), ("xsoen", "xsoep", "roap", "outp", "phi2"),
             ("xsoan", "xsoap", "roap", "vcm", "phi1"), ("xsobn", "xsobp", "robp", "ibias", "phi1"),
             ("xsofn", "xsofp", "robp", "cmo", "phi2"), ("xs1en", "xs1ep", "r1ap", "g6p", "phi2"),
             ("xs1an", "xs1ap", "r1ap", "vrep", "phi1"), ("xs1bn", "xs1bp", "r1bp", "vbn1", "phi1"),
@@ -568,7 +570,7 @@ def build_rows():
              ("xs1dn", "xs1dp", "r1bn", "vbn1", "phi1"), ("xs1cn", "xs1cp", "r1an", "vrep", "phi1"),
              ("xs1gn", "xs1gp", "r1an", "g6n", "phi2"), ("xsohn", "xsohp", "robn", "cmo", "phi2"),
              ("xsodn", "xsodp", "robn", "ibias", "phi1"), ("xsocn", "xsocp", "roan", "vcm", "phi1"),
-             ("xsogn", "xsogp", "roan", "outn", "phi2"), ("xionn", "xionp", "outn", "vcm", "init")]
+             ("xsogn", "xsogp", "roan", "outn", "phi2"), ("xionn", "xionp", "outn", "rx", "init")]
     complement = {"init": "init_b", "phi1": "phi1_b", "phi2": "phi2_b"}
     output_p = device("xm7p", "outp", "cmo", "vdd")
     output_n = device("xm7n", "outn", "cmo", "vdd")
@@ -836,13 +838,20 @@ def draw_ring(canvas, ring):
 # capacitor arrays, one each side of the core, mirrored
 
 def draw_capacitors(canvas, substrate):
-    """Units facing the core reach it on metal5 at their own height; the miller array leaves
-    through a lane below the arrays. Returns the feeders as (net, y, x of the array end)."""
+    """Units of the inner column reach the core on metal5 at their own height.
+    Returns the feeders as (net, y, x of the array end)."""
     _, width, length, _ = SIZES["xccp"]
     w, l = micron(width), micron(length)
     pitch = max(w, l) + 3.2
-    block_height = 5 * pitch + 5.0
-    y0 = snap((substrate.y1 + substrate.y2) / 2 - block_height / 2 + 5.0)
+
+    # inner column bottom up, near the rows it serves; the miller units that the outer column
+    # cannot hold go on top, since outp runs up to its pin anyway
+    inner = ["xcsv", "xcsv", "xcro", "xcso", "xcs1", "xcr1"]
+    units = SIZES["xccp"][3]
+    assert SIZES["xccn"][3] == units and (len(inner) + units) % 2 == 0, f"{units} miller units do not fit"
+    rows = (len(inner) + units) // 2
+    assert units > rows, f"{units} miller units leave the inner column short"
+    y0 = snap((substrate.y1 + substrate.y2) / 2 - (rows * pitch - 3.2) / 2)
     feeders = []
     for side in (-1, 1):
         inner_edge = substrate.x1 - 3.0 if side < 0 else substrate.x2 + 3.0
@@ -883,37 +892,32 @@ def draw_capacitors(canvas, substrate):
             canvas.box("metal5", min(xs) - 0.6, min(ys) - 0.6, max(xs) + w + 0.6, max(ys) + l + 0.6)
 
         # single units facing the core
-        singles = [("xcso" + suffix, "out" + suffix, "cmo"), ("xcro" + suffix, "roa" + suffix, "rob" + suffix),
-                   ("xcs1" + suffix, "g6" + suffix, "cm1"), ("xcr1" + suffix, "r1a" + suffix, "r1b" + suffix)]
-        for row, (name, top_net, bottom_net) in enumerate(singles):
-            tabs(*unit(name, 0, row), top_net, bottom_net)
+        nets = {"xcso": ("out" + suffix, "cmo"), "xcro": ("roa" + suffix, "rob" + suffix),
+                "xcs1": ("g6" + suffix, "cm1"), "xcr1": ("r1a" + suffix, "r1b" + suffix)}
+        for row, name in enumerate(inner):
+            if name in nets:
+                tabs(*unit(name + suffix, 0, row), *nets[name])
 
         # servo capacitor, half of it this side
-        servo = [unit("xcsv", 0, 4), unit("xcsv", 1, 4)]
+        servo = [unit("xcsv", 0, row) for row, name in enumerate(inner) if name == "xcsv"]
         merge(servo)
         strap(*servo)
         tabs(*servo[0], "rx", "vss")
 
-        # miller capacitor, two columns further out
-        miller = [unit("xcc" + suffix, column, row) for row in range(4) for column in (1, 2)]
-        merge(miller)
-        for row in range(4):
-            strap(miller[2 * row], miller[2 * row + 1])
-            if row < 3:
-                strap(miller[2 * row], miller[2 * row + 2])
-        x1, y1 = miller[0]
-        lane_top, lane_bottom = snap(y1 - 2.5), snap(y1 - 4.5)
-        first = slot(0, 0)[0]
-        end = first + w + 0.6 + 0.9 if side < 0 else first - 0.6 - 0.9
-        tab_x = x1 + w / 2
-        canvas.box("topmetal1", tab_x - 0.82, y1 + 1.0, tab_x + 0.82, lane_top - 0.82)
-        canvas.box("topmetal1", tab_x, lane_top - 0.82, end + inward * 0.65, lane_top + 0.82)
-        canvas.square("topvia1", end, lane_top, 0.42)
-        canvas.square("metal5", end, lane_top, 0.62)
-        feeders.append(("z" + suffix, lane_top, end))
-        canvas.box("metal5", tab_x - 1.0, y1 - 0.6, tab_x + 1.0, lane_bottom - 0.15)
-        canvas.box("metal5", tab_x, lane_bottom - 0.15, end, lane_bottom + 0.15)
-        feeders.append(("out" + suffix, lane_bottom, end))
+        # miller capacitor, the outer column and the top of the inner one
+        outer = [unit("xcc" + suffix, 1, row) for row in range(rows)]
+        top = [unit("xcc" + suffix, 0, row) for row in range(len(inner), rows)]
+        merge(outer)
+        merge(top)
+        # bottom plates: the top units' metal5 reaches across the gap to the outer column
+        merge(top + outer[len(inner):])
+        for a, b in zip(outer, outer[1:]):
+            strap(a, b)
+        for a, b in zip(top, top[1:]):
+            strap(a, b)
+        for a in top:
+            strap(a, outer[round((a[1] - y0) / pitch)])
+        tabs(*top[0], "z" + suffix, "out" + suffix)
     return feeders
 
 
