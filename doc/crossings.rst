@@ -1,7 +1,7 @@
 Crossings
 =========
 
-The sign-off corners pair slow transistors with low supply, cold and slow passives (slow), and fast transistors with high supply, heat and fast passives (fast). The crossings below take the other combinations of the specification's ranges that load the op-amp, its bias and its switches hardest. They are run by hand outside CI from the configuration benches/crossings.toml, which holds the same benches and cells as the sign-off configuration and only these corners.
+The sign-off corners pair slow transistors with low supply, cold and slow passives (slow), and fast transistors with high supply, heat and fast passives (fast). The five crossings below take the other combinations of the specification's ranges that load the op-amp, its bias and its switches hardest. They are run by hand outside CI from the configuration benches/crossings.toml, which holds the same benches and cells as the sign-off configuration and only these corners.
 
 .. list-table::
    :header-rows: 1
@@ -24,6 +24,12 @@ The sign-off corners pair slow transistors with low supply, cold and slow passiv
      - 85 C
      - bcs
      - second-stage gate level, DC gain, PMOS switch, start-up
+   * - fast_cold_high
+     - ff
+     - 1.32 V
+     - -40 C
+     - bcs
+     - non-overlap and chopper overlap of the generator
    * - slow_fast_passives
      - ss
      - 1.08 V
@@ -40,7 +46,7 @@ The sign-off corners pair slow transistors with low supply, cold and slow passiv
 Results
 -------
 
-Every figure comes from the schematic with no mismatch, run from commit b0e812f. opamp_loop prints the worst of its twelve cases (the servo margin is the worst of the six chop1 cases), opamp_settle the worse chopper state, and filter_offset the nominal start-up from the supply ramp.
+Every figure comes from the schematic with no mismatch. The fast_cold_high rows were run from commit 2d1a75d and the others from commit b0e812f, with the same op-amp. opamp_loop prints the worst of its twelve cases (the servo margin is the worst of the six chop1 cases), opamp_settle the worse chopper state, and filter_offset the nominal start-up from the supply ramp.
 
 .. list-table::
    :header-rows: 1
@@ -130,6 +136,46 @@ Every figure comes from the schematic with no mismatch, run from commit b0e812f.
      - offset_startup_us
      - 2.75
      - ``signoff sim benches/crossings.toml filter_offset --corner fast_hot_low --samples 0 -j 1 --out build/runs/x_filter_offset_fast_hot_low``
+   * - fast_cold_high
+     - opamp_loop
+     - dc_gain_db
+     - 67.92
+     - ``signoff sim benches/crossings.toml opamp_loop opamp_settle switch_ron filter_offset --corner fast_cold_high --samples 0 -j 2 --out build/x_fast_cold_high``
+   * - fast_cold_high
+     - opamp_loop
+     - phase_margin_deg
+     - 74.24
+     - ``signoff sim benches/crossings.toml opamp_loop opamp_settle switch_ron filter_offset --corner fast_cold_high --samples 0 -j 2 --out build/x_fast_cold_high``
+   * - fast_cold_high
+     - opamp_loop
+     - cm_phase_margin_deg
+     - 96.71
+     - ``signoff sim benches/crossings.toml opamp_loop opamp_settle switch_ron filter_offset --corner fast_cold_high --samples 0 -j 2 --out build/x_fast_cold_high``
+   * - fast_cold_high
+     - opamp_loop
+     - servo_pm_deg
+     - 78.91
+     - ``signoff sim benches/crossings.toml opamp_loop opamp_settle switch_ron filter_offset --corner fast_cold_high --samples 0 -j 2 --out build/x_fast_cold_high``
+   * - fast_cold_high
+     - opamp_loop
+     - gate_level_v
+     - 0.369
+     - ``signoff sim benches/crossings.toml opamp_loop opamp_settle switch_ron filter_offset --corner fast_cold_high --samples 0 -j 2 --out build/x_fast_cold_high``
+   * - fast_cold_high
+     - opamp_settle
+     - settle_ns
+     - 70.7
+     - ``signoff sim benches/crossings.toml opamp_loop opamp_settle switch_ron filter_offset --corner fast_cold_high --samples 0 -j 2 --out build/x_fast_cold_high``
+   * - fast_cold_high
+     - switch_ron
+     - ron_max_kohm
+     - 0.54
+     - ``signoff sim benches/crossings.toml opamp_loop opamp_settle switch_ron filter_offset --corner fast_cold_high --samples 0 -j 2 --out build/x_fast_cold_high``
+   * - fast_cold_high
+     - filter_offset
+     - offset_startup_us
+     - 3.25
+     - ``signoff sim benches/crossings.toml opamp_loop opamp_settle switch_ron filter_offset --corner fast_cold_high --samples 0 -j 2 --out build/x_fast_cold_high``
    * - slow_fast_passives
      - opamp_loop
      - dc_gain_db
@@ -217,4 +263,54 @@ The common-mode margin at slow_fast_passives is 88.5 degrees, below the slow cor
 
 The filter_offset run at fast_slow_passives stopped at 3.256 us on 'timestep too small' (trouble with node rst_n) at the deck's reltol of 5e-4, the known whole-filter stop. Its run folder was copied, the deck's reltol changed to 1e-4, and the deck replayed with ``ngspice -b run.sp`` and the kit's .spiceinit with ``set num_threads=1``. The post script of the bench then read the start-up from that replay (``SIGNOFF_DIR=build/scratch/fsp SIGNOFF_VDD=1.32 python3 benches/filter_offset.py``), which completed without a stop in 274 s of CPU time.
 
-The generator's crossings (ff, 1.32 V, -40 C, and the two passive crossings) belong to the clockgen bench and are not part of this table.
+Generator
+---------
+
+The clockgen bench runs the generator alone with its real loads at all five crossings, from commit 2d1a75d with ``signoff sim benches/crossings.toml clockgen --corner slow_hot,fast_hot_low,fast_cold_high,slow_fast_passives,fast_slow_passives -j 2 --out build/x_clockgen`` (schematic). Delays and overlaps are in ns.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Crossing
+     - Early to delayed phase, least
+     - Delayed to other early phase, least
+     - Dead time, worst
+     - Chopper overlap, least
+     - Overlap difference
+   * - slow_hot
+     - 3.085
+     - 4.404
+     - 8.914
+     - 1.421
+     - 0.001
+   * - fast_hot_low
+     - 1.972
+     - 2.686
+     - 5.412
+     - 0.835
+     - 0.004
+   * - fast_cold_high
+     - 1.692
+     - 2.469
+     - 4.556
+     - 0.674
+     - 0.000
+   * - slow_fast_passives
+     - 2.552
+     - 3.752
+     - 7.676
+     - 1.231
+     - 0.003
+   * - fast_slow_passives
+     - 2.380
+     - 3.538
+     - 6.270
+     - 0.864
+     - 0.001
+
+Every crossing meets the generator's budgets: at least 1 ns from an early phase to its delayed phase, at least 2 ns from a delayed phase to the other early phase, at most 25 ns of dead time, and a chopper overlap between 0.3 and 5 ns with the two directions within 0.2 ns. The tightest case is fast_cold_high, with 1.692 ns from phi2 to phi2d and 2.469 ns from phi1d to phi2.
+
+Mends
+-----
+
+Two crossings needed a mend. At fast_hot_low the op-amp's DC gain was 59.5 dB, which the wide input pair and the longer loads and output sources raised to 63.6 dB (see Op-amp DC gain below the row at fast, hot and low supply). At fast_slow_passives the nominal filter_offset run stopped on 'timestep too small' at the deck's former reltol of 5e-4, which the fallback setting of 1e-4 removed (see Whole-filter runs stop on 'timestep too small'). No crossing case was added to the sign-off configuration, because every figure above meets its row with the mended circuit.
