@@ -12,8 +12,9 @@ filter_tone: 0.5 Vpp differential tone at 100 kHz, then at 20 kHz, into the whol
 vsup vdd 0 pwl(0 0 0.5u {vdd})
 vss vss 0 0
 
-* The default 1e-3 stopped this run at 42.5 us at the typical corner on 'timestep too small'.
-.option reltol=5e-4
+* Whole-filter runs stop on 'timestep too small' a few ns after a clock edge at 1e-3 and at 5e-4
+* (42.5 us at tt, 64.5 us at fast), and none has stopped at 1e-4.
+.option reltol=1e-4
 
 * Reset and clock come from Norton sources, a current into 100 ohm, which is the same
 * 100 ohm drive. With voltage sources in series with 100 ohm, runs at the slow and fast

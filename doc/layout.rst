@@ -39,7 +39,7 @@ Each side carries a capacitor array of 0.25 pF units. The ten Miller units of th
 Wiring
 ------
 
-Source, drain and gate contacts leave each row on metal2 towards a channel of metal3 tracks between rows. Metal4 spines join a net's tracks in different channels, and metal5 feeders bring the capacitor plates to the spines. The spines of every differential pair are mirrored about the axis, and the two tracks of a pair in one channel get mirrored spans, so the p and n nets see the same wire.
+Source, drain and gate contacts leave each row on metal2 towards a channel of metal3 tracks between rows. Metal4 spines join a net's tracks in different channels, and metal5 feeders bring the capacitor plates to the spines. The spines of every differential pair are mirrored about the axis, and the two tracks of a pair in one channel get mirrored spans, so the p and n nets see the same wire. Every other net gets a spine on the axis or a mirrored twin on each side, and its tracks span symmetrically, so each side of a pair has the same neighbours (see Filter offset from one-sided clock spines).
 
 Clock wiring is kept apart from analog wiring, because a clock edge coupled into a node that a CMFB samples moves the common mode (see the note on the output common mode shifted by clock wiring). gp, gn, inp, inn, d1a, d1b, g6p and g6n have an empty track on each side and 2 um of clearance to any other spine. The refresh plates have 1.5 um, clock spines keep 2 um from analog spines, and an empty track separates clock and analog tracks.
 
@@ -59,46 +59,46 @@ The figures below are the wiring capacitance of the capacitance-only extraction,
      - Largest couplings (fF)
    * - d1a
      - none
-     - 31.0
-     - ts 10.4, d1b 6.3, gp 4.4
+     - 31.3
+     - ts 10.6, d1b 6.3, gp 4.4
    * - d1b
      - none
-     - 29.7
-     - ts 12.2, d1a 6.3, gn 4.3
+     - 31.1
+     - ts 12.3, d1a 6.3, gn 4.3
    * - gp
      - none
-     - 55.4
-     - ts 26.8, gn 13.3, d1a 4.4
+     - 55.8
+     - ts 27.1, gn 13.3, d1a 4.4
    * - gn
      - none
-     - 55.1
-     - ts 25.3, gp 13.3, vss 6.7
+     - 56.0
+     - ts 25.5, gp 13.3, vss 5.3
    * - g6p
      - none
-     - 30.8
-     - vss 14.3, r1ap 2.3, cm1 1.9
+     - 32.0
+     - vss 13.9, r1ap 2.3, outp 2.0
    * - g6n
      - none
-     - 29.8
-     - vss 14.1, r1an 2.3, outn 2.0
+     - 30.9
+     - vss 13.4, vrep 2.6, r1an 2.3
    * - inp
      - none (25 in the network)
-     - 3.5
-     - vss 1.1, gp 0.7, gn 0.6
+     - 3.6
+     - vss 1.0, gp 0.7, gn 0.6
    * - inn
      - none (25 in the network)
-     - 4.0
+     - 4.1
      - vss 1.1, gn 1.0, gp 0.7
    * - outp
      - none (2 pF load on A3)
-     - 91.4
-     - vss 35.4, zp 22.4, vdd 8.7
+     - 93.2
+     - vss 35.0, zp 22.4, vdd 14.4
    * - outn
      - none (2 pF load on A3)
-     - 88.0
-     - vss 33.5, zn 22.4, vdd 6.5
+     - 93.5
+     - vss 33.0, zn 22.4, vdd 12.5
 
-The whole cell has 1085 fF of extracted wiring capacitance. The wide input pair puts most of it on gp, gn and the first-stage drains, where the pair's own gate and junction capacitance is larger still.
+The whole cell has 1395 fF of extracted wiring capacitance. The wide input pair puts most of it on gp, gn and the first-stage drains, where the pair's own gate and junction capacitance is larger still.
 
 DC gain
 -------

@@ -802,6 +802,10 @@ def build(out_path):
             for a, b in zip(by_net.get(net_p, []), by_net.get(net_n, [])):
                 x1, x2 = min(a.x1, -b.x2), max(a.x2, -b.x1)
                 a.x1, a.x2, b.x1, b.x2 = x1, x2, -x2, -x1
+        paired = {net for pair in PAIRS for net in pair}
+        for track in channel.tracks:
+            if track.net is not None and track.net not in paired:
+                track.x1, track.x2 = min(track.x1, -track.x2), max(track.x2, -track.x1)
         for track in channel.tracks:
             if track.net is None:
                 continue
@@ -975,16 +979,24 @@ def draw_spines(canvas, nets, feeders, terminals_of):
         put(net_n, offset)
         wanted -= {net_p, net_n}
 
-    for net in sorted(wanted):
-        start = round(prefer(net) / 0.25) * 0.25
+    # Every other net gets mirrored twin spines (or one on the axis), so each side of a pair sees the
+    # same neighbours. A clock spine beside one side alone kicked that side at every edge, and a
+    # supply spine shielding one side alone did the same by omission (6.3 mV of filter offset at tt).
+    for net in sorted(wanted, key=lambda n: (kind(n) != "clock", n)):
+        start = round(abs(prefer(net)) / 0.25) * 0.25
         for step in range(800):
-            x = snap(start + (step + 1) // 2 * 0.25 * (1 if step % 2 else -1))
-            if free(net, x):
+            offset = snap(start + (step + 1) // 2 * 0.25 * (1 if step % 2 else -1))
+            if offset < 0:
+                continue
+            if offset == 0 and free(net, 0.0):
+                put(net, 0.0)
+                break
+            if offset >= 0.5 and free(net, -offset) and free(net, offset):
+                put(net, -offset)
+                put(net, offset)
                 break
         else:
-            raise RuntimeError(f"no room for the spine of {net}")
-        put(net, x)
-
+            raise RuntimeError(f"no room for the spines of {net}")
 
 if __name__ == "__main__":
     build(globals().get("out", "build/gds/rampf_opamp.gds"))
