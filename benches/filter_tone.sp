@@ -13,8 +13,9 @@ vsup vdd 0 pwl(0 0 0.5u {vdd})
 vss vss 0 0
 
 * Whole-filter runs stop on 'timestep too small' a few ns after a clock edge at 1e-3 and at 5e-4
-* (42.5 us at tt, 64.5 us at fast), and none has stopped at 1e-4.
-.option reltol=1e-4
+* (42.5 us at tt, 64.5 us at fast), and none has stopped at 1e-4. KLU takes 6% less CPU time
+* than the default solver and gives the same gain and THD.
+.option reltol=1e-4 klu
 
 * Reset and clock come from Norton sources, a current into 100 ohm, which is the same
 * 100 ohm drive. With voltage sources in series with 100 ohm, runs at the slow and fast

@@ -1,7 +1,7 @@
 Op-amp layout
 =============
 
-rampf_opamp is drawn by a klayout.db script that places the SG13G2 PCells and draws every wire itself. ``make layout`` writes the GDS into the build folder and ``make plot`` renders the picture below. The cell is 160 um wide and 144 um tall, and is symmetric about a vertical axis, with the p side of every differential pair on the left.
+rampf_opamp is drawn by a klayout.db script that places the SG13G2 PCells and draws every wire itself. ``make layout`` writes the GDS into the build folder and ``make plot`` renders the picture below. The cell is 160 um wide and 147 um tall, and is symmetric about a vertical axis, with the p side of every differential pair on the left.
 
 .. image:: rampf_opamp_layout.png
 
@@ -39,9 +39,9 @@ Each side carries a capacitor array of 0.25 pF units. The ten Miller units of th
 Wiring
 ------
 
-Source, drain and gate contacts leave each row on metal2 towards a channel of metal3 tracks between rows. Metal4 spines join a net's tracks in different channels, and metal5 feeders bring the capacitor plates to the spines. The spines of every differential pair are mirrored about the axis, and the two tracks of a pair in one channel get mirrored spans, so the p and n nets see the same wire. Every other net gets a spine on the axis or a mirrored twin on each side, and its tracks span symmetrically, so each side of a pair has the same neighbours (see Filter offset from one-sided clock spines).
+Source, drain and gate contacts leave each row on metal2 towards a channel of metal3 tracks between rows. Metal4 spines join a net's tracks in different channels, and metal5 feeders bring the capacitor plates to the spines. The spines of every differential pair are mirrored about the axis, and the two tracks of a pair in one channel get mirrored spans, so the p and n nets see the same wire. Every clock and supply gets a spine on the axis or a mirrored twin on each side, and its tracks span symmetrically, so each side of a pair has the same clock and shield neighbours (see Filter offset from one-sided clock spines). The other nets keep one spine near their terminals.
 
-Clock wiring is kept apart from analog wiring, because a clock edge coupled into a node that a CMFB samples moves the common mode (see the note on the output common mode shifted by clock wiring). gp, gn, inp, inn, d1a, d1b, g6p and g6n have an empty track on each side and 2 um of clearance to any other spine. The refresh plates have 1.5 um, clock spines keep 2 um from analog spines, and an empty track separates clock and analog tracks.
+Clock wiring is kept apart from analog wiring, because a clock edge coupled into a node that a CMFB samples moves the common mode (see the note on the output common mode shifted by clock wiring). gp, gn, inp, inn, d1a, d1b, g6p and g6n have an empty track on each side and 2 um of clearance to any other spine. The refresh plates have 1.5 um, clock spines keep 2 um from analog spines, and two empty tracks separate clock and analog tracks.
 
 The device sizes stand in one table at the top of the script, in the schematic's terms. Rows, channels and spines are placed from the device geometry, so a change of width, length or finger count is one edit of that table. The common-centroid devices need a finger count that fills two fingers a letter, and the script stops with a message otherwise.
 
@@ -59,46 +59,46 @@ The figures below are the wiring capacitance of the capacitance-only extraction,
      - Largest couplings (fF)
    * - d1a
      - none
-     - 31.3
-     - ts 10.6, d1b 6.3, gp 4.4
+     - 31.2
+     - ts 10.4, d1b 6.3, gp 4.4
    * - d1b
      - none
-     - 31.1
-     - ts 12.3, d1a 6.3, gn 4.3
+     - 29.9
+     - ts 12.2, d1a 6.3, gn 4.3
    * - gp
      - none
-     - 55.8
-     - ts 27.1, gn 13.3, d1a 4.4
+     - 55.6
+     - ts 26.8, gn 13.3, d1a 4.4
    * - gn
      - none
-     - 56.0
-     - ts 25.5, gp 13.3, vss 5.3
+     - 55.8
+     - ts 25.3, gp 13.3, vss 5.4
    * - g6p
      - none
-     - 32.0
-     - vss 13.9, r1ap 2.3, outp 2.0
+     - 31.2
+     - vss 14.3, r1ap 2.3, outp 2.0
    * - g6n
      - none
-     - 30.9
-     - vss 13.4, vrep 2.6, r1an 2.3
+     - 30.1
+     - vss 13.9, r1an 2.3, outn 2.0
    * - inp
      - none (25 in the network)
      - 3.6
-     - vss 1.0, gp 0.7, gn 0.6
+     - vss 1.1, gp 0.7, gn 0.6
    * - inn
      - none (25 in the network)
      - 4.1
      - vss 1.1, gn 1.0, gp 0.7
    * - outp
      - none (2 pF load on A3)
-     - 93.2
-     - vss 35.0, zp 22.4, vdd 14.4
+     - 92.0
+     - vss 35.3, zp 22.4, vdd 14.5
    * - outn
      - none (2 pF load on A3)
-     - 93.5
-     - vss 33.0, zn 22.4, vdd 12.5
+     - 91.7
+     - vss 33.2, zn 22.4, vdd 12.6
 
-The whole cell has 1395 fF of extracted wiring capacitance. The wide input pair puts most of it on gp, gn and the first-stage drains, where the pair's own gate and junction capacitance is larger still.
+The whole cell has 1270 fF of extracted wiring capacitance. The wide input pair puts most of it on gp, gn and the first-stage drains, where the pair's own gate and junction capacitance is larger still.
 
 DC gain
 -------

@@ -451,11 +451,11 @@ class Channel:
         names += [(n, "S") for n in order]
         names += [(n, "L") for n in low_nets if n not in shared]
 
-        # an empty track beside sensitive nets and between clocks and analog nets
+        # empty tracks beside sensitive nets and between clocks and analog nets
         spaced = []
         for net, part in names:
-            if spaced and apart(spaced[-1][0], net):
-                spaced.append((None, None))
+            if spaced:
+                spaced += [(None, None)] * apart(spaced[-1][0], net)
             spaced.append((net, part))
         for net, part in spaced:
             self.tracks.append(Track(net))
@@ -496,11 +496,12 @@ class Channel:
 
 
 def apart(previous, net):
+    """Empty tracks needed between two neighbouring tracks."""
     if previous is None:
-        return False
-    if previous in SHIELDED or net in SHIELDED:
-        return True
-    return {kind(previous), kind(net)} == {"clock", "analog"}
+        return 0
+    if {kind(previous), kind(net)} == {"clock", "analog"}:
+        return 2
+    return 1 if previous in SHIELDED or net in SHIELDED else 0
 
 
 def paired_order(terminals):
@@ -802,9 +803,8 @@ def build(out_path):
             for a, b in zip(by_net.get(net_p, []), by_net.get(net_n, [])):
                 x1, x2 = min(a.x1, -b.x2), max(a.x2, -b.x1)
                 a.x1, a.x2, b.x1, b.x2 = x1, x2, -x2, -x1
-        paired = {net for pair in PAIRS for net in pair}
         for track in channel.tracks:
-            if track.net is not None and track.net not in paired:
+            if track.net is not None and kind(track.net) != "analog":
                 track.x1, track.x2 = min(track.x1, -track.x2), max(track.x2, -track.x1)
         for track in channel.tracks:
             if track.net is None:
@@ -979,21 +979,25 @@ def draw_spines(canvas, nets, feeders, terminals_of):
         put(net_n, offset)
         wanted -= {net_p, net_n}
 
-    # Every other net gets mirrored twin spines (or one on the axis), so each side of a pair sees the
-    # same neighbours. A clock spine beside one side alone kicked that side at every edge, and a
-    # supply spine shielding one side alone did the same by omission (6.3 mV of filter offset at tt).
+    # Clocks and supplies get mirrored twin spines, so each side of a pair has the same clock and
+    # shield neighbours. A phi1 spine beside outp alone, and a vdd spine between outp and chop2 with
+    # none on the n side, gave 6.3 mV of filter offset at tt. The other nets keep one spine near
+    # their terminals, because twins stretch their tracks along the clock tracks.
     for net in sorted(wanted, key=lambda n: (kind(n) != "clock", n)):
-        start = round(abs(prefer(net)) / 0.25) * 0.25
+        twins = kind(net) != "analog"
+        start = round((abs(prefer(net)) if twins else prefer(net)) / 0.25) * 0.25
         for step in range(800):
-            offset = snap(start + (step + 1) // 2 * 0.25 * (1 if step % 2 else -1))
-            if offset < 0:
-                continue
-            if offset == 0 and free(net, 0.0):
+            x = snap(start + (step + 1) // 2 * 0.25 * (1 if step % 2 else -1))
+            if not twins:
+                if free(net, x):
+                    put(net, x)
+                    break
+            elif x == 0 and free(net, 0.0):
                 put(net, 0.0)
                 break
-            if offset >= 0.5 and free(net, -offset) and free(net, offset):
-                put(net, -offset)
-                put(net, offset)
+            elif x >= 0.5 and free(net, -x) and free(net, x):
+                put(net, -x)
+                put(net, x)
                 break
         else:
             raise RuntimeError(f"no room for the spines of {net}")

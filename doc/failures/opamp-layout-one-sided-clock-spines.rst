@@ -11,4 +11,6 @@ The spines of each differential pair were mirrored about the axis, but every oth
 Fix
 ---
 
-Every net that is not part of a pair now gets mirrored twin spines, or one spine on the axis, and its channel tracks span symmetrically. The sum of the p and n differences of every clock coupling fell from 3.7 fF to 1.1 fF, the largest remaining one being 0.43 fF from chop2 to g6p and g6n. A nominal filter_offset run at tt on the new extraction gives -0.12 mV (``signoff sim`` of a scratch configuration with the reduced extraction, filter_offset at tt, no mismatch). The cell kept its size. The twins raised the total wiring capacitance from 1085 to 1395 fF, mostly on supplies and clocks, and moved no first-stage net by more than 1.5 fF.
+The first fix gave every unpaired net mirrored twin spines and symmetric tracks. The filter offset fell to -0.12 mV at tt (nominal, reduced extraction), but the twins stretched the tracks of the bias and reference nets along the clock spines. ibias took 6.6 fF from phi2_b, where it had 0.1 fF, and the op-amp common modes of the clocked opamp_loop transient moved by up to 6.5 mV. Seven of its twelve cases then printed nothing, because a common mode was more than 5 mV from vcm (the sign-off run of commit d0cfbc0).
+
+The kept fix gives mirrored twins, or one spine on the axis, only to clocks and supplies, and puts two empty tracks instead of one between a clock track and an analog track in every channel. The other nets keep one spine near their terminals. The sum of the p and n differences over every clock coupling is 0.83 fF (3.7 fF before), the largest being 0.20 fF from chop2 to g6p and g6n, and ibias takes 3.4 fF from phi2_b. With the reduced extraction and no mismatch, filter_offset gives -0.33 mV at tt and -0.34 mV at slow with a start-up of 3.76 us, and every opamp_loop case prints, the worst common mode being 4.74 mV from vcm at the slow corner (scratch configurations run with ``signoff sim``). The cell grew from 144 to 147 um in height, and its wiring capacitance from 1085 to 1270 fF.
