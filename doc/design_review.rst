@@ -1,7 +1,7 @@
 Design review
 =============
 
-The plan was reviewed by reading before any circuit existed, and again later by a second reading of the plan and the specification. Each finding is a concrete failing case. The table keeps the case, its severity, the fix taken (or the reason for none), the bench or run that covers it, and its status after the first transistor-level build.
+The plan was reviewed by reading before any circuit existed, and again later by a second reading of the plan and the specification. Each finding is a concrete failing case. The table keeps the case, its severity, the fix taken (or the reason for none), the bench or run that covers it, and its status after the op-amp was drawn.
 
 .. list-table::
    :header-rows: 1
@@ -18,43 +18,43 @@ The plan was reviewed by reading before any circuit existed, and again later by 
      - blocks the op-amp rows
      - Operating point from a clocked transient of the same deck. Capacitor-only nodes are held at the clocked levels through 1 TOhm or more. Each deck checks both common modes within 5 mV of VCM and prints nothing otherwise.
      - opamp_loop, noise
-     - Fixed in the benches. opamp_loop and noise hold every capacitor-only node through a switched 1e18 ohm element and 1e12 H at its clocked level, and print no figure while a common mode is more than 5 mV from vcm. Every case passes at all three corners, the worst by 2.1 mV at the slow corner.
+     - Fixed in the benches. opamp_loop and noise hold every capacitor-only node through a switched 1e18 ohm element and 1e12 H at its clocked level, and print no figure while a common mode is more than 5 mV from vcm. On the extracted op-amp every case passes at all three corners, the worst by 0.26 mV at the slow corner.
    * - R2
      - Phase margin taken only in A3's integrating phase (feedback factor near 0.36) misses A3's hold phase (near 0.8, biquad feedback capacitors on the output), which gives 46 to 58 degrees where the integrating phase shows 65.
      - risks opamp_pm, cmfb_pm
      - opamp_loop covers A1, A2 and A3 in both phases and both chopper states and reports the worst. Compensation is set at A3's hold phase.
      - opamp_loop
-     - Fixed in the bench. opamp_loop runs all twelve cases. The worst phase margin is 69.2 degrees at the typical corner, 76.7 at the slow corner and 63.1 at the fast corner, each in an A3 case.
+     - Fixed in the bench. opamp_loop runs all twelve cases. The worst phase margin on the extracted op-amp is 71.8 degrees at the typical corner, 78.9 at the slow corner and 66.8 at the fast corner.
    * - R3
      - A single switch cell sized to pass VCM + 0.25 V holds about 19 fC of channel charge. Four per summing node give about 2.2 mV of output offset at 3 sigma, which chopping cannot remove.
      - risks offset
      - rampf_refswitch, sized for VCM alone with half-size dummies, at the summing nodes and references. rampf_tgate only on the signal side.
      - filter_offset (ten seeds), switch_ron
-     - Built as planned. rampf_refswitch serves the summing nodes and references. The ten slow-corner seeds give 0.98 mV (mean plus 3 sigma), but some typical-corner runs stop on 'timestep too small', so the offset row stays open.
+     - Built as planned. rampf_refswitch serves the summing nodes and references. The offset over ten seeds on the extracted op-amp stays within -1.47 to 0.66 mV (mean and 3 sigma) at every corner, so the offset row is met.
    * - R4
      - Start-up relying on the CMFB refreshing from the charge left by the supply ramp takes about 11 us at the fast corner, so a THD window counted from t = 0 sees the start transient and the offset mean is off by up to 1 mV.
      - risks startup, thd, offset
      - init precharges every CMFB while reset is held. Windows count from the measured end of start-up, tones start at a zero crossing, and startup_us prints the run length where a common mode never settles.
      - filter_tone (startup_us)
-     - Partly open. init precharges every CMFB, windows count from the measured start-up, and the tones start at zero crossings. Start-up takes 4.25 us at the typical corner, 7.76 us at the slow corner and 3.75 us at the fast corner, within the 10 us row. The slow corner is over the 5 us budget, because vcm is still pulled down while reset is held.
+     - Fixed for the offset runs and open for the tone at the slow corner. init precharges every CMFB, windows count from the measured start-up, and the tones start at zero crossings. filter_offset starts up within 3.76 us at every corner (nominal), but filter_tone takes 7.26 us at the slow corner, within the 10 us row and over the 5 us budget (see R17).
    * - R5
      - With the second-stage gate level near 0.20 V at fast and 85 C, the first-stage loads lose 2.4 to 7.5 dB and the op-amp falls to 55.5 to 60.6 dB.
      - risks opamp_gain
      - Second-stage gate level at least 0.3 V at fast and 85 C, with a 62 dB design target there.
      - opamp_loop at the fast corner
-     - Open at the margin. The worst DC gain at the fast corner is 61.2 dB, over the 60 dB row but under the 62 dB design target.
+     - Fixed. The wide input pair, longer loads and longer output sources give 65.5 dB at the fast corner on the extracted op-amp and 63.6 dB at fast, 1.08 V and 85 C (Crossings). The second-stage gate level is 0.34 V at fast and at that crossing.
    * - R6
      - The second stage sits behind the output chopper, so its offset (about 0.75 mV at the output, 3 sigma) is not modulated. With the switch term the total of 1.25 to 1.5 mV can exceed 2 mV over ten seeds.
      - risks offset
      - Budgeted in the offset table. First-stage gain at least 50 at the fast corner.
      - filter_offset
-     - Budgeted. filter_offset runs ten seeds at each corner. The mean over the completed slow-corner seeds is 0.04 mV, so the unmodulated part is small against the budget.
+     - Budgeted. filter_offset runs ten seeds at each corner. The means over the seeds are -0.32 to -0.41 mV on the extracted op-amp, which the layout's own asymmetry (about -0.33 mV nominal) accounts for.
    * - R7
      - Frozen-phase .noise over 1 to 100 kHz ignores folding, reads kT/C about 27 dB low and omits the sampled op-amp noise. With 1 pF Miller capacitors the total reaches 244 to 253 uVrms at 85 C.
      - minor (stretch row)
      - Miller capacitors of at least 2 pF per side. The estimate folds each phase's whole-band noise into 0 to 1 MHz and reports the chopped flicker apart.
      - noise (an estimate)
-     - Fixed. The Miller capacitors are 2 pF per side, and the noise bench folds the noise above 1 MHz into the band and prints the chopped flicker apart. The estimate is 91 uVrms at the typical corner, 61 at the slow corner and 205 at the fast corner.
+     - Fixed and reworked under R15. The Miller capacitors are 2.5 pF per side.
    * - R8
      - The backward-Euler input capacitor couples the source common mode onto A1's summing node. A source at mid-supply puts it near 0.48 V at the slow corner, where the tail collapses.
      - minor (interface)
@@ -66,7 +66,7 @@ The plan was reviewed by reading before any circuit existed, and again later by 
      - blocks the faults check once drawn
      - Circuit faults sit in cells that stay schematic (the biquad network, the bias block).
      - the faults check
-     - Not built yet. The planted faults stand in the pending list.
+     - Fixed. A3's bias mirror fault sits in rampf_bias and is caught by opamp_settle, and the layout fault is caught by LVS of rampf_opamp. The capacitor and divider faults come with the model and the sequencer.
    * - R10
      - The plan quoted the prototype's 29 dB at 400 kHz and f0 of 155 kHz. The sampled response needs the prototype scaled to about 111 kHz, which gives f0 near 173 kHz and 25.6 dB.
      - minor (documents)
@@ -78,8 +78,57 @@ The plan was reviewed by reading before any circuit existed, and again later by 
      - risks opamp_settle
      - The step is defined as 0.4 V differential at A3's output in the charge-transfer phase with the real load. The bench scales its stimulus to produce it and checks the measured output step before it prints settle_ns.
      - opamp_settle (settle_step_v)
-     - Fixed. opamp_settle injects charge into A3's summing nodes in phi2 with the biquad network and the 2 pF loads, prints settle_step_v, and prints settle_ns only when the step is 0.4 V within 10%. At the slow corner the step is 0.402 V and the settling time 173 ns.
+     - Fixed. opamp_settle injects charge into A3's summing nodes in phi2 with the biquad network and the 2 pF loads, prints settle_step_v, and prints settle_ns only when the step is 0.4 V within 10%. At the slow corner on the extracted op-amp the settling time is 159 ns.
 
-The figures in the status column come from the schematic. They were printed by the .ci/run of commit 023cbb3 (SIGNOFF OPEN), except the offset figures, which come from the completed seeds of an earlier CI run of the same decks that was stopped.
+   * - R11
+     - The drawn op-amp's configuration lists rampf_opamp alone, but its opamp_loop deck places rampf_bias, rampf_tgate and rampf_refswitch, so ngspice stops on unknown subcircuits. Listing all five cells would put the row on four undrawn schematics, which an analog configuration fails for good.
+     - blocks the drawn op-amp's row
+     - The configuration runs a DC-gain-only deck under the bench name opamp_loop, which includes the undrawn cells itself. The sign-off configuration of the filter drops those copies.
+     - ``signoff run signoff/opamp.toml``
+     - Fixed. signoff/opamp.toml passes DRC, LVS, its DC-gain row (65.5 dB at worst, fast) and its layout fault.
+   * - R12
+     - Whole-filter runs at a tight tolerance, the model's runs, the drawn op-amp's configuration and the faults push the CPU time of one CI run past what a 2-core machine does in 120 minutes.
+     - risks every row (CI time-out)
+     - A DC-gain-only deck for the drawn op-amp, an offset window that opens once the output has settled, extracted runs timed first, and a CPU table per item.
+     - the user time of .ci/run, Runs and CPU time
+     - Met. .ci/run took 142.5 CPU minutes. Both whole-filter decks run at reltol 1e-4 with the KLU solver, and the offset window of six samples opens once the output has settled, so an offset run ends at 12 us. A tone run takes about 16 CPU minutes (Runs and CPU time).
+   * - R13
+     - Whole-filter runs stop on 'timestep too small' a few ns after a clock edge, in about one run of eight at reltol 5e-4, and a change of setting moves the stops rather than removing them. With 33 whole-filter runs in one CI, a clean CI is unlikely.
+     - risks offset, passband_gain, thd
+     - Settle the cause from replays, mend the circuit with kit devices, fall back to reltol 1e-4, and count the stops of one CI on the schematic and on the extraction.
+     - stop counts in Runs and CPU time
+     - Fallback taken. The stops come from one failed Newton step, which leaves every node at nan because OSDI devices evaluate at the failed iterate. Three attempts at the circuit (generator delays, nulling resistors, load reference) did not remove them, so both whole-filter decks run at reltol 1e-4. Stops in one CI: 0 of 33 on the schematic and 0 of 33 on the extracted op-amp (Whole-filter runs stop on 'timestep too small').
+   * - R14
+     - A model with ideal op-amps lands within a few hundredths of a dB of the transistors, so the model agreement row passes whatever op-amp parameters the model uses.
+     - risks model_agreement
+     - The model bench prints the parameters it used and the gain with ideal op-amps beside the gain with measured ones, and Python tests check the model at finite gain and GBW.
+     - model bench, model tests
+     - Not built yet. The model and its rows stand in the pending list.
+   * - R15
+     - The first noise estimate read 91 uVrms at tt and 60 at slow, below the 128 uVrms kT/C figure of the transfer-function script, and 205 at fast, more than twice tt.
+     - minor (stretch row)
+     - Reconcile the estimate term by term at tt and fast, and mend the bench.
+     - noise, with each term printed
+     - Fixed. The bench prints kT/C, op-amp, flicker, bias and leakage terms and their sum, labelled an estimate. kT/C reads 127 uVrms at tt, in line with the 128 uVrms of the transfer-function script. The total is 156 uVrms at tt, 133 at slow and 180 at fast, At fast, kT/C rises to 148 uVrms at 85 C, the op-amp term from 89 to 102 uVrms and gate-tunnelling shot noise from 4 to 11 uVrms (Output noise estimate).
+   * - R16
+     - The op-amp's DC gain was 61.2 dB at fast, 1.2 dB over the row, and the fast and hot crossing at 1.08 V lowers it further.
+     - risks opamp_gain
+     - At least 63 dB at every corner and crossing before the layout is drawn.
+     - opamp_loop at the corners, Crossings
+     - Met. The worst DC gain is 66.3 dB at tt, 66.6 at slow and 65.5 at fast on the extracted op-amp, and at least 63.6 dB at every crossing on the schematic (Crossings).
+   * - R17
+     - Start-up took 7.8 us at the slow corner against the 5 us budget, because reset ties the op-amp outputs to vcm and pulls it down.
+     - risks startup
+     - vcm held while reset is asserted, and 5 us at every corner and crossing.
+     - filter_tone and filter_offset start-up, Crossings
+     - Open at the slow corner of filter_tone. The output init switches tie to the servo's replica drain instead of vcm, so vcm holds during reset. filter_offset (nominal) starts up in 3.25 us at tt, 3.76 us at slow and 2.75 us at fast, and within 4.25 us at every crossing. filter_tone starts up in 3.25 us at tt and 2.25 us at fast but 7.26 us at slow. There the output common modes come within 2.2 mV of their final values at 4.26 us, then drift up to 5.9 mV above them between 6.3 and 7.3 us and settle after 10 us, so start-up is read at the last exit from the 5 mV band. The schematic gives 7.26 us as well, so the drift belongs to the circuit, not the layout, and it is not understood yet. The 10 us row is met.
+   * - R18
+     - The capacitor fault (A3's integrating capacitor at ten times its units) is caught in A3's charge-transfer phase at fast, not in the hold phase.
+     - minor (documents)
+     - The fault entry names the row that catches it.
+     - the faults check
+     - Not built yet. The fault stands in the pending list with the model.
+
+The figures in the status column were printed by the .ci/run of commit f73383b (SIGNOFF OPEN for the filter, SIGNOFF PASS for the drawn op-amp), with the op-amp's capacitance extraction in every bench that places it, unless a row names another run.
 
 Also adopted without a failing case: equal chopper overlaps in both directions, a non-overlap check at ff, 1.32 V and -40 C, a VCM divider time constant under 0.5 us at the slow corner, and a timed slow-corner filter_tone run before the other whole-filter benches.

@@ -98,7 +98,7 @@ The figures below are the wiring capacitance of the capacitance-only extraction,
      - 91.7
      - vss 33.2, zn 22.4, vdd 12.6
 
-The whole cell has 1270 fF of extracted wiring capacitance. The wide input pair puts most of it on gp, gn and the first-stage drains, where the pair's own gate and junction capacitance is larger still.
+The whole cell has 1270 fF of extracted wiring capacitance. Among the nets above, the outputs carry the most, mainly to vss and the Miller plates. gp and gn carry 56 fF each, less than the gate capacitance of the wide input pair itself.
 
 DC gain
 -------
@@ -114,18 +114,18 @@ The configuration of the drawn op-amp runs the DC-gain deck under the bench name
      - Input / output common mode, extracted (mV)
    * - tt
      - 66.32
-     - 66.35
-     - 2.36 / 1.93
+     - 66.39
+     - 3.81 / 4.11
    * - slow
      - 66.71
-     - 66.74
-     - 3.31 / 3.04
+     - 66.77
+     - 4.48 / 4.66
    * - fast
      - 65.52
-     - 65.56
-     - 0.85 / -0.19
+     - 65.59
+     - 2.74 / 2.79
 
-The extracted column comes from ``signoff run signoff/opamp.toml`` on this layout (SIGNOFF PASS), and the schematic column from ``signoff sim signoff/opamp.toml opamp_loop --schematic`` of the same decks. The specification asks for at least 60 dB.
+The extracted column comes from the .ci/run of commit f73383b, whose ``signoff run signoff/opamp.toml`` ended in SIGNOFF PASS, and the schematic column from ``signoff sim signoff/opamp.toml opamp_loop --schematic`` of the same decks. The common modes sit closer to the 5 mV check than on the schematic, because the clock wiring still couples into the bias and CMFB reference nets (see Filter offset from one-sided clock spines). The specification asks for at least 60 dB.
 
 Planted fault
 -------------

@@ -38,6 +38,6 @@ Fix
 
 filter_offset runs at reltol 1e-4, the fallback that completed all 30 offset runs of the first build. To pay for it, the offset window now opens once the output has settled to 0.2 mV (a tenth of the offset limit), and its six samples (three chopper periods) let the run end at 12 us instead of 20 us. Read from the 30 runs of one sign-off run on the extracted op-amp, the window of eight samples in a 13 us run and that of six samples cut at 12 us differ by at most 0.025 mV.
 
-filter_tone first stayed at 5e-4, where a run costs about two thirds of the CPU time at 1e-4, but tone runs then stopped too. The fast-corner tone of the schematic stop count stopped at 64.5 us (trouble with node rst_n), and the tt tone of the window check on the extracted op-amp stopped at 53.0 us. A replay of the fast stop from its run folder at 1e-4 completed the whole 86 us in 889 s of CPU time (835 s with the KLU solver), so filter_tone runs at 1e-4 as well. A tone at 1e-4 is then over the 10-minute budget of a whole-filter run, which stays recorded against that budget.
+filter_tone first stayed at 5e-4, where a run costs about two thirds of the CPU time at 1e-4, but tone runs then stopped too. The fast-corner tone of the schematic stop count stopped at 64.5 us (trouble with node rst_n), and the tt tone of the window check on the extracted op-amp stopped at 53.0 us. A replay of the fast stop from its run folder at 1e-4 completed the whole 86 us in 889 s of CPU time (835 s with the KLU solver), so filter_tone runs at 1e-4 as well. Both whole-filter decks use the KLU solver, which gave the same offset to 0.1 uV and the same gain and THD in these replays at about 6% less CPU time. A tone at 1e-4 is then over the 10-minute budget of a whole-filter run, which stays recorded against that budget.
 
 The stop counts over the whole-filter runs of one complete sign-off run are kept in Runs and CPU time.

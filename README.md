@@ -15,21 +15,24 @@ Rampf is a fully differential third-order switched-capacitor channel-select filt
 
 ## Results
 
-Every figure below comes from the schematic, since no block is drawn yet. The figures were printed by one run of .ci/run on a clean clone (SIGNOFF OPEN, 29 minutes on 8 cores), except the offset figures, which come from the completed seeds of an earlier, stopped CI run. A row marked open stands in signoff/pending with its reason.
+The figures below were printed by the .ci/run of commit f73383b on a clean clone (SIGNOFF OPEN for the filter, SIGNOFF PASS for the drawn op-amp, 142.5 CPU minutes, 21 minutes on 8 cores). Every bench that places the op-amp simulates its capacitance extraction (with the drawn fingers merged back into multi-finger devices), and the other four cells are schematics, because only rampf_opamp is drawn. signoff labels these figures schematic for that reason. switch_ron places no op-amp, and its figure is schematic.
 
-| Row | Limit | Typical | Slow | Fast | Status |
-|---|---|---|---|---|---|
-| Passband gain, 100 kHz against 20 kHz | -3.5 to -2.5 dB | -2.95 dB | -2.95 dB | -2.99 dB | met |
-| THD, 0.5 Vpp at 20 kHz | at most -50 dB | -64.2 dB | -63.3 dB | -63.7 dB | met |
-| Supply power | at most 1.0 mW | 0.60 mW | | | met |
-| Start-up | at most 10 us | 4.25 us | 7.76 us | 3.75 us | met |
-| Output offset, mean plus 3 sigma | at most 2 mV | 0.81 mV (7 of 10 seeds) | 0.98 mV | | open, some runs stop on 'timestep too small' |
-| Op-amp DC gain, worst of 12 cases | at least 60 dB | 61.8 dB | 62.1 dB | 61.2 dB | met |
-| Op-amp phase margin | at least 60 deg | 69.2 deg | 76.6 deg | 63.1 deg | met |
-| CMFB phase margin | at least 60 deg | 96.0 deg | 90.1 deg | 95.4 deg | met |
-| Op-amp settling, 0.4 V step | at most 200 ns | | 173 ns | | met |
-| Output noise, 1 to 100 kHz (estimate) | below 250 uVrms (stretch) | 91 uVrms | 60 uVrms | 205 uVrms | met |
-| Switch on-resistance | shown (stretch) | | 3.48 kOhm | | printed |
+| Row | Limit | Typical | Slow | Fast | Netlist | Status |
+|---|---|---|---|---|---|---|
+| Passband gain, 100 kHz against 20 kHz | -3.5 to -2.5 dB | -3.02 dB | -2.98 dB | -3.07 dB | extracted op-amp | met |
+| THD, 0.5 Vpp at 20 kHz | at most -50 dB | -62.3 dB | -63.5 dB | -61.4 dB | extracted op-amp | met |
+| Supply power | at most 1.0 mW | 0.61 mW | | | extracted op-amp | met |
+| Start-up | at most 10 us | 3.25 us | 7.26 us | 2.25 us | extracted op-amp | met |
+| Output offset, mean and 3 sigma, ten seeds | within 2 mV | -1.06 to 0.24 mV | -1.47 to 0.66 mV | -0.97 to 0.32 mV | extracted op-amp | met |
+| Op-amp DC gain, worst of 12 cases | at least 60 dB | 66.3 dB | 66.6 dB | 65.5 dB | extracted op-amp | met |
+| Op-amp phase margin | at least 60 deg | 71.8 deg | 78.9 deg | 66.8 deg | extracted op-amp | met |
+| CMFB phase margin | at least 60 deg | 96.7 deg | 89.9 deg | 96.9 deg | extracted op-amp | met |
+| Op-amp settling, 0.4 V step | at most 200 ns | | 159 ns | | extracted op-amp | met |
+| Output noise, 1 to 100 kHz (estimate) | below 250 uVrms (stretch) | 156 uVrms | 133 uVrms | 180 uVrms | extracted op-amp | met |
+| Switch on-resistance | shown (stretch) | | 3.48 kOhm | | schematic | printed |
+| Drawn op-amp: DC gain, DRC, LVS | at least 60 dB | 66.3 dB | 66.7 dB | 65.5 dB | extracted | pass |
+
+The model, the sequencer and its flow, the datasheet, the porting note and two planted faults are not built yet and stand in signoff/pending. The CPU time of each item and the stop counts of the whole-filter runs are given in the design notes (Runs and CPU time).
 
 ## Use
 
@@ -37,11 +40,13 @@ The main job runs the whole filter at the typical corner and prints its gain, TH
 
     make tone
 
-The tests (the Python tests, then the whole sign-off run) are run by:
+The tests (the Python tests, the op-amp layout and its extraction, then the whole sign-off run of both configurations) are run by:
 
     make test
 
-Both need `signoff`, the project's sign-off command, which runs the benches at the corners of signoff/rampf.limits.toml and judges every figure against the specification. Only a run that ends in SIGNOFF PASS is signed off. Rows and parts that are not met or not built yet stand in signoff/pending, with their reasons, and the run then ends in SIGNOFF OPEN. The Python packages are listed in requirements.txt. ngspice, the IHP SG13G2 kit under PDK_ROOT and signoff are taken from the machine.
+`make layout` writes build/gds/rampf_opamp.gds, `make extract` its capacitance extraction, and `make plot` the picture in doc/.
+
+Both need `signoff`, the project's sign-off command, which runs the benches at the corners of signoff/rampf.limits.toml, checks the drawn op-amp (signoff/opamp.toml) and judges every figure against the specification. Only a run that ends in SIGNOFF PASS is signed off. Rows and parts that are not met or not built yet stand in signoff/pending, with their reasons, and the run then ends in SIGNOFF OPEN. The Python packages are listed in requirements.txt. ngspice, KLayout, the IHP SG13G2 kit under PDK_ROOT and signoff are taken from the machine.
 
 ## Layout of the repository
 
@@ -51,5 +56,6 @@ Both need `signoff`, the project's sign-off command, which runs the benches at t
 | benches/ | ngspice decks and their post scripts |
 | rampf/ | Transfer function, capacitor quantisation, charge equations and measurement code |
 | tests/ | Python tests, with own inputs in tests/cases and typed-in published figures in tests/fixtures |
-| signoff/ | The sign-off configuration, the locked limits and the pending list |
-| doc/ | Design review and design failure notes |
+| layout/ | The op-amp layout script, the extraction reducer and the plot script |
+| signoff/ | The sign-off configurations, the locked limits and the pending list |
+| doc/ | Design review, layout, noise, crossings, runs and design failure notes |
