@@ -1002,5 +1002,6 @@ def draw_spines(canvas, nets, feeders, terminals_of):
         else:
             raise RuntimeError(f"no room for the spines of {net}")
 
+
 if __name__ == "__main__":
     build(globals().get("out", "build/gds/rampf_opamp.gds"))

@@ -35,7 +35,6 @@ class FilterRun:
             raise measure.MeasureError(f"window of {count} samples from {start * 1e6:.2f} us runs past its end")
         return window
 
-
     def settled_window(self, band, count):
         """count read instants from the first whole chopper period after start-up from which
         every chopper-period mean stays within band of the mean of the run's last count samples."""
