@@ -179,16 +179,9 @@ def common_mode_check(op, amp, limit=5e-3):
     return incm, outcm
 
 
-def analyse_case(folder, amp, tag, servo=True):
-    """Figures of op-amp amp in the frozen state tag from the bench's raw files."""
-    folder = pathlib.Path(folder)
-    stem = folder / f"a{amp}_{tag}"
-    p, n = f"{amp}p", f"{amp}n"
-    nodes = [f"v(sump{amp})", f"v(sumn{amp})", f"v(ap{amp})", f"v(an{amp})", "v(vcm)",
-             f"v(xa{amp}.g6p)", f"v(xa{amp}.g6n)"]
-    op = read_op(folder / f"{tag}_op.raw", nodes)
-    incm, outcm = common_mode_check(op, amp)
-
+def loop_gain(folder, amp, tag):
+    """Frequency, differential loop gain and open-loop gain of op-amp amp in the frozen state tag."""
+    stem = pathlib.Path(folder) / f"a{amp}_{tag}"
     frequency, dv = read_ac(f"{stem}_dv.raw", [f"v(ap{amp})", f"v(an{amp})", f"v(bp{amp})", f"v(bn{amp})",
                                                f"v(sump{amp})", f"v(sumn{amp})"])
     driver = dv[f"v(ap{amp})"] - dv[f"v(an{amp})"]
@@ -201,9 +194,20 @@ def analyse_case(folder, amp, tag, servo=True):
         raise LoopError(f"{stem}: the two injections use different frequencies")
     into_driver = di[f"i({cut}.vinjp)"] - di[f"i({cut}.vinjn)"]
     into_load = di[f"i({cut}.vsenp)"] - di[f"i({cut}.vsenn)"]
-    loop_gain = tian(-driver / load, into_driver / into_load)
-    crossover, phase_margin = margin(frequency, loop_gain, LEAKAGE_CORNER)
-    gain = driver / inputs
+    return frequency, tian(-driver / load, into_driver / into_load), driver / inputs
+
+
+def analyse_case(folder, amp, tag, servo=True):
+    """Figures of op-amp amp in the frozen state tag from the bench's raw files."""
+    folder = pathlib.Path(folder)
+    stem = folder / f"a{amp}_{tag}"
+    nodes = [f"v(sump{amp})", f"v(sumn{amp})", f"v(ap{amp})", f"v(an{amp})", "v(vcm)",
+             f"v(xa{amp}.g6p)", f"v(xa{amp}.g6n)"]
+    op = read_op(folder / f"{tag}_op.raw", nodes)
+    incm, outcm = common_mode_check(op, amp)
+
+    frequency, differential, gain = loop_gain(folder, amp, tag)
+    crossover, phase_margin = margin(frequency, differential, LEAKAGE_CORNER)
 
     figures = {
         "dc_gain_db": 20 * np.log10(abs(gain[0])),

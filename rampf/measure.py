@@ -125,6 +125,19 @@ def thd_db(samples, fs, f0, harmonics=range(2, 11)):
     return 10 * math.log10(power / amplitude ** 2)
 
 
+def spectrum(samples, fs):
+    """Frequencies from dc to fs/2 and the amplitude of each tone in a coherent record."""
+    samples = np.asarray(samples, dtype=float)
+    count = len(samples)
+    if count < 2:
+        raise MeasureError(f"{count} samples hold no spectrum")
+    if not np.all(np.isfinite(samples)):
+        raise MeasureError("samples hold non-finite values")
+    amplitude = np.abs(np.fft.rfft(samples)) / count
+    amplitude[1:(count + 1) // 2] *= 2
+    return np.arange(len(amplitude)) * fs / count, amplitude
+
+
 def spur_db(samples, fs, f0, freq):
     """Level of a single tone at freq against the fundamental at f0."""
     amplitude = abs(_bin(samples, fs, _folded(f0, fs)))

@@ -136,6 +136,66 @@ def test_common_mode_check():
         loop.common_mode_check(dict(op, **{"v(ap2)": 0.390, "v(an2)": 0.392}), 2)
 
 
+# loop gain of one case
+
+def injection_runs(frequency, t0, r, gain, swap_all=False, swap_load=False, spacing=1.0):
+    """AC vectors of A3's two injection runs for a loop t0 whose driver sees an impedance ratio r."""
+    def halves(value, swapped):
+        sign = -1 if swapped else 1
+        return sign * value / 2, -sign * value / 2
+
+    driver = -(t0 + r)
+    dv, di = {}, {}
+    dv["v(ap3)"], dv["v(an3)"] = halves(driver, swap_all)
+    dv["v(bp3)"], dv["v(bn3)"] = halves(np.ones_like(t0), swap_all != swap_load)
+    dv["v(sump3)"], dv["v(sumn3)"] = halves(driver / gain, swap_all)
+    di["i(v.xl3.vinjp)"], di["i(v.xl3.vinjn)"] = halves((1 + t0) / r, swap_all)
+    di["i(v.xl3.vsenp)"], di["i(v.xl3.vsenn)"] = halves(np.ones_like(t0), swap_all)
+    return {"a3_p2c1_dv.raw": (frequency, dv), "a3_p2c1_di.raw": (frequency * spacing, di)}
+
+
+@pytest.fixture
+def fake_ac(monkeypatch):
+    def install(runs):
+        def read_ac(path, names):
+            frequency, vectors = runs[pathlib.Path(path).name]
+            return frequency, {name: vectors[name] for name in names}
+        monkeypatch.setattr(loop, "read_ac", read_ac)
+    return install
+
+
+@pytest.mark.parametrize("swap_all", [False, True])
+def test_loop_gain_of_a_known_loop(fake_ac, swap_all):
+    frequency = np.logspace(2, 9, 701)
+    t0 = two_pole(frequency, 2000.0, 1e3, 3e7)
+    r = 0.25 + 0.1j
+    gain = 3000 / (1 + 1j * frequency / 1e4)
+    fake_ac(injection_runs(frequency, t0, r, gain, swap_all=swap_all))
+    found_frequency, found_loop, found_gain = loop.loop_gain("run", 3, "p2c1")
+    assert found_frequency == pytest.approx(frequency)
+    assert found_loop == pytest.approx(t0 / (1 + r), rel=1e-9)
+    assert found_gain == pytest.approx(gain, rel=1e-9)
+    assert loop.margin(found_frequency, found_loop)[1] == pytest.approx(
+        loop.margin(frequency, t0 / (1 + r))[1], abs=1e-9)
+
+
+def test_loop_gain_with_the_load_sensed_backwards(fake_ac):
+    frequency = np.logspace(2, 9, 701)
+    t0 = two_pole(frequency, 2000.0, 1e3, 3e7)
+    fake_ac(injection_runs(frequency, t0, 0.25, 3000 + 0 * frequency, swap_load=True))
+    found_frequency, found_loop, _ = loop.loop_gain("run", 3, "p2c1")
+    with pytest.raises(loop.LoopError):
+        loop.margin(found_frequency, found_loop)
+
+
+def test_loop_gain_refuses_mismatched_runs(fake_ac):
+    frequency = np.logspace(2, 9, 701)
+    t0 = two_pole(frequency, 2000.0, 1e3, 3e7)
+    fake_ac(injection_runs(frequency, t0, 0.25, 3000 + 0 * frequency, spacing=1.01))
+    with pytest.raises(loop.LoopError, match="different frequencies"):
+        loop.loop_gain("run", 3, "p2c1")
+
+
 # raw files
 
 @pytest.fixture(scope="module")

@@ -190,6 +190,42 @@ def test_spur_inside_the_band():
     assert measure.spur_db(samples, FS, 20e3, 300e3) == pytest.approx(-40.0, abs=1e-9)
 
 
+# spectrum
+
+def test_spectrum_of_known_tones():
+    n = np.arange(100)
+    samples = 0.01 + sampled(20e3, 0.3, 0.7) + sampled(60e3, 0.003, -1.0) + 0.002 * np.cos(np.pi * n)
+    freq, amplitude = measure.spectrum(samples, FS)
+    assert len(freq) == 51 and freq[1] == pytest.approx(20e3) and freq[-1] == pytest.approx(FS / 2)
+    expected = np.zeros(51)
+    expected[[0, 1, 3, 50]] = [0.01, 0.3, 0.003, 0.002]
+    assert amplitude == pytest.approx(expected, abs=1e-12)
+
+
+def test_spectrum_swapped_polarity_and_odd_count():
+    samples = sampled(20e3, 0.25, 0.3, count=99, fs=FS * 0.99) + sampled(40e3, 0.005, 0.0, count=99, fs=FS * 0.99)
+    _, amplitude = measure.spectrum(samples, FS * 0.99)
+    _, swapped = measure.spectrum(-samples, FS * 0.99)
+    assert amplitude[1] == pytest.approx(0.25, rel=1e-12) and amplitude[2] == pytest.approx(0.005, rel=1e-9)
+    assert swapped == pytest.approx(amplitude, abs=1e-15)
+    assert len(amplitude) == 50
+
+
+def test_spectrum_agrees_with_thd():
+    samples = sampled(20e3, 0.25, 0.2) + sampled(40e3, 0.002, 1.0) + sampled(180e3, 0.001, -0.4)
+    freq, amplitude = measure.spectrum(samples, FS)
+    harmonics = amplitude[2:11]
+    assert 20 * np.log10(np.sqrt(np.sum(harmonics ** 2)) / amplitude[1]) == pytest.approx(
+        measure.thd_db(samples, FS, 20e3), abs=1e-9)
+    assert amplitude[1] == pytest.approx(measure.tone(samples, FS, 20e3)[0], rel=1e-12)
+
+
+@pytest.mark.parametrize("samples", [[], [0.1], [0.1, float("nan"), 0.2]], ids=["empty", "one", "nan"])
+def test_spectrum_refuses_bad_records(samples):
+    with pytest.raises(MeasureError):
+        measure.spectrum(samples, FS)
+
+
 # settling
 
 def exponential_step(tau=20e-9, t_step=100e-9, t_end=2e-6, size=0.4):
