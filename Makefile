@@ -1,7 +1,7 @@
 PYTHON ?= python3
 CONFIG := signoff/rampf.toml
 
-.PHONY: test pytest signoff tone networks layout extract plot clean
+.PHONY: test pytest signoff tone networks layout extract plot plots clean
 
 test: pytest extract signoff
 
@@ -29,6 +29,11 @@ extract: layout
 
 plot: layout
 	klayout -zz -r layout/plot.py -rd gds=build/gds/rampf_opamp.gds -rd png=doc/rampf_opamp_layout.png
+
+# datasheet plots from a sign-off run folder, with the model's response when MODEL names its CSV
+RUN ?= build/signoff/rampf
+plots:
+	$(PYTHON) doc/plots.py $(RUN) $(if $(MODEL),--model $(MODEL))
 
 clean:
 	rm -rf build
