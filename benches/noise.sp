@@ -199,9 +199,9 @@ foreach n 1 2
   * (timestep too small on ibias3). The held operating point and noise go back to 1e-3.
   option reltol=1e-4
   if $n eq 1
-    tran 0.5n 8.2u 0 2n
+    tran 0.5n 8.2u 0 10n
   else
-    tran 0.5n 8.45u 0 2n
+    tran 0.5n 8.45u 0 10n
   end
   option reltol=1e-3
   let last = length(time) - 1
