@@ -95,8 +95,9 @@ cwinitb init_b vss 40f
 
 .control
 save v(phi1) v(phi1_b) v(phi1d) v(phi1d_b) v(phi2) v(phi2_b) v(phi2d) v(phi2d_b)
-+ v(chop1) v(chop1_b) v(chop2) v(chop2_b) v(init) v(init_b) i(vdd)
++ v(chop1) v(chop1_b) v(chop2) v(chop2_b) v(init) v(init_b) i(vdd) v(clk) v(rst_n)
 tran 0.25n 4.8u
+write clockgen.raw v(clk) v(rst_n) v(phi1) v(phi2) v(chop1) v(chop2) v(init)
 
 define max2(a, b) (a gt b) * a + (a le b) * b
 define min2(a, b) (a lt b) * a + (a ge b) * b
