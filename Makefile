@@ -1,7 +1,7 @@
 PYTHON ?= python3
 CONFIG := signoff/rampf.toml
 
-.PHONY: test pytest signoff tone networks layout extract plot model clean
+.PHONY: test pytest signoff tone networks layout extract plot model logic flow clean
 
 test: pytest extract signoff
 
@@ -36,6 +36,13 @@ model: build/model/rampf_model_bench
 
 build/model/rampf_model_bench: $(MODEL_SOURCES)
 	$(PYTHON) -m rampf.model build build/model
+
+logic:
+	SIGNOFF_DIR=build/logic $(PYTHON) benches/logic.py
+
+# stock OpenROAD flow of the sequencer, all of it under build/flow
+flow:
+	$(PYTHON) flow/flow.py build/flow
 
 clean:
 	rm -rf build
