@@ -197,7 +197,7 @@ Results
      - RTL and model
      - same run
    * - model output with zero input
-     - 0.0000 mV
+     - -0.0000 mV
      - RTL and model
      - same run
    * - logic.failures with the divider_reset fault
