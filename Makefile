@@ -1,7 +1,7 @@
 PYTHON ?= python3
 CONFIG := signoff/rampf.toml
 
-.PHONY: test pytest signoff tone networks layout extract plot plots clean
+.PHONY: test pytest signoff tone networks layout extract plot plots model logic flow clean
 
 test: pytest extract signoff
 
@@ -34,6 +34,20 @@ plot: layout
 RUN ?= build/signoff/rampf
 plots:
 	$(PYTHON) doc/plots.py $(RUN) $(if $(MODEL),--model $(MODEL))
+
+MODEL_SOURCES := model/rampf_model_bench.sv model/rampf_model.sv rtl/rampf_sequencer.sv
+
+model: build/model/rampf_model_bench
+
+build/model/rampf_model_bench: $(MODEL_SOURCES)
+	$(PYTHON) -m rampf.model build build/model
+
+logic:
+	SIGNOFF_DIR=build/logic $(PYTHON) benches/logic.py
+
+# stock OpenROAD flow of the sequencer, all of it under build/flow
+flow:
+	$(PYTHON) flow/flow.py build/flow
 
 clean:
 	rm -rf build

@@ -1,0 +1,297 @@
+"""The real-number SystemVerilog model: its parameter file, its Verilator build and its runs.
+
+Run as ``python3 -m rampf.model build FOLDER`` to build the testbench binary.
+"""
+import math
+import os
+import pathlib
+import re
+import subprocess
+import sys
+from dataclasses import dataclass
+
+import numpy as np
+
+from rampf import charge, loop, measure, network, transfer
+
+ROOT = pathlib.Path(__file__).resolve().parent.parent
+SOURCES = [ROOT / "model/rampf_model_bench.sv", ROOT / "model/rampf_model.sv", ROOT / "rtl/rampf_sequencer.sv"]
+TOP = "rampf_model_bench"
+FS = transfer.FS
+
+CAPACITORS = ("in1", "damp1", "int1", "sum1", "in2", "fb2", "int2", "sum2", "cpl3", "damp3", "int3", "sum3")
+AMPLIFIER_FIELDS = ("a0", "gbw", "offset1", "offset2")
+NAMES = CAPACITORS + tuple(f"a{amp}_{field}" for amp in (1, 2, 3) for field in AMPLIFIER_FIELDS) + ("phase1", "phase2", "swing")
+
+# summing nodes of the p half of each section, as named inside the networks
+SUMMING = {"sum1": ("rampf_integrator_network", "sumn"),
+           "sum2": ("rampf_biquad_network", "sum2n"),
+           "sum3": ("rampf_biquad_network", "sum3n")}
+
+# half the period less the generator's dead time at each transition
+PHASE_S = 235e-9
+
+
+class ModelError(Exception):
+    pass
+
+
+@dataclass(frozen=True)
+class Amplifier:
+    """A0 in V/V (0 for an ideal op-amp), GBW in Hz (0 for unlimited), input offsets in V with chop1 high and low."""
+
+    a0: float = 0.0
+    gbw: float = 0.0
+    offset1: float = 0.0
+    offset2: float = 0.0
+
+
+IDEAL = Amplifier()
+
+
+# parameters
+
+def netlist_capacitors(folder=network.SPICE):
+    """Capacitors of the p half in units, read from the network netlists.
+
+    The summing-node entries add every capacitor from a summing node to vss or ground.
+    """
+    folder = pathlib.Path(folder)
+    found = dict(network.read_capacitors(folder))
+    unit = transfer.unit_capacitance()
+    for name, (cell, node) in SUMMING.items():
+        subcircuit = charge.read(folder / f"{cell}.spice")[cell]
+        found[name] = sum(value for plus, minus, value in subcircuit.capacitors
+                          if {plus, minus} & {node} and {plus, minus} & {"vss", "0"}) / unit
+    return {name: found[name] for name in CAPACITORS}
+
+
+def parameters(capacitors, amplifiers=(IDEAL, IDEAL, IDEAL), phase=PHASE_S, swing=0.0):
+    values = dict(capacitors)
+    for amp, amplifier in enumerate(amplifiers, start=1):
+        for field in AMPLIFIER_FIELDS:
+            values[f"a{amp}_{field}"] = getattr(amplifier, field)
+    values.update(phase1=phase, phase2=phase, swing=swing)
+    missing = set(NAMES) - set(values)
+    if missing:
+        raise ModelError(f"parameters without a value: {sorted(missing)}")
+    return values
+
+
+def write_parameters(path, values):
+    lines = []
+    for name in NAMES:
+        value = float(values[name])
+        if not math.isfinite(value):
+            raise ModelError(f"parameter {name} is {value}")
+        lines.append(f"{name} {value!r}")
+    pathlib.Path(path).write_text("\n".join(lines) + "\n")
+
+
+# op-amp figures from the frozen-phase run
+
+OP_FILES = {"offset1": "chop1_op.raw", "offset2": "chop2_op.raw"}
+
+
+def _op_names(amp):
+    return [f"v(sump{amp})", f"v(sumn{amp})", f"v(ap{amp})", f"v(an{amp})", "v(vcm)"]
+
+
+def read_amplifiers(folder):
+    """A0, GBW and the input offset in each chopper state of A1, A2 and A3.
+
+    folder holds the frozen-phase run: chop1_op.raw and chop2_op.raw (held operating
+    points) and aK_ac.raw (output and input of op-amp K with a series injection at its
+    output). A0 is taken at the lowest frequency and GBW where the gain falls through 1.
+    """
+    folder = pathlib.Path(folder)
+    names = sorted({name for amp in (1, 2, 3) for name in _op_names(amp)})
+    points = {field: loop.read_op(folder / file, names) for field, file in OP_FILES.items()}
+    amplifiers = []
+    for amp in (1, 2, 3):
+        for field, op in points.items():
+            try:
+                loop.common_mode_check(op, amp)
+            except loop.LoopError as error:
+                raise loop.LoopError(f"{OP_FILES[field]}: {error}") from None
+        frequency, ac = loop.read_ac(folder / f"a{amp}_ac.raw", _op_names(amp)[:4])
+        gain = (ac[f"v(ap{amp})"] - ac[f"v(an{amp})"]) / (ac[f"v(sump{amp})"] - ac[f"v(sumn{amp})"])
+        if abs(np.angle(gain[0], deg=True)) > 10:
+            raise loop.LoopError(f"a{amp}_ac.raw: gain at {frequency[0]:g} Hz has a phase of "
+                                 f"{np.angle(gain[0], deg=True):.1f} degrees, not a non-inverting gain")
+        a0 = float(abs(gain[0]))
+        gbw = float(loop.unity_gain_frequency(frequency, gain))
+        offsets = {}
+        for field, op in points.items():
+            inputs = op[f"v(sump{amp})"] - op[f"v(sumn{amp})"]
+            output = op[f"v(ap{amp})"] - op[f"v(an{amp})"]
+            offsets[field] = inputs - output / a0
+        amplifiers.append(Amplifier(a0=a0, gbw=gbw, **offsets))
+    return amplifiers
+
+
+# ngspice
+
+FAILURE = re.compile(r"^\s*((Error|ERROR|Fatal|FATAL)\b|error:)|simulation\(s\) aborted|Timestep too small|"
+                     r"no such (command|vector)|Unable to open|^Undefined parameter|Too (few|many) parameters",
+                     re.IGNORECASE | re.MULTILINE)
+
+
+def deck_text(deck, header, netlist, root=ROOT, tran_stop=None):
+    """A project deck made ready for a command bench's folder.
+
+    The title stays first, the corner's header and the cells follow it, and every
+    .include of the project's own files gets a whole path. tran_stop, if given,
+    replaces the stop time of the deck's one tran line.
+    """
+    lines = pathlib.Path(deck).read_text().splitlines()
+    body = []
+    for line in lines[1:]:
+        match = re.match(r"(?i)^\.include\s+(\S+)\s*$", line)
+        if match and not os.path.isabs(match.group(1)):
+            line = f".include {pathlib.Path(root) / match.group(1)}"
+        body.append(line)
+    if tran_stop is not None:
+        tran = [k for k, line in enumerate(body) if re.match(r"(?i)^\s*\.?tran\s", line)]
+        if len(tran) != 1:
+            raise ModelError(f"{deck}: {len(tran)} tran lines, where one stop time is to be set")
+        words = body[tran[0]].split()
+        words[2] = tran_stop
+        body[tran[0]] = " ".join(words)
+    return "\n".join([lines[0], f".include {header}", f".include {netlist}", *body]) + "\n"
+
+
+def run_ngspice(deck, log):
+    """ngspice -b on deck, with its output in log; fails on any error it reports."""
+    deck, log = pathlib.Path(deck), pathlib.Path(log)
+    with open(log, "w") as handle:
+        done = subprocess.run(["ngspice", "-b", deck.name], cwd=deck.parent, stdout=handle, stderr=subprocess.STDOUT)
+    text = log.read_text(errors="replace")
+    found = FAILURE.search(text)
+    if done.returncode != 0 or found:
+        reason = found.group(0).strip() if found else f"exit code {done.returncode}"
+        line = next((line.strip() for line in text.splitlines() if found and found.group(0) in line), reason)
+        raise ModelError(f"ngspice failed on {deck.name} ({line[:200]}), see {log}")
+    return text
+
+
+# build and run
+
+def build(folder, jobs=2):
+    """Verilator binary of the testbench in folder; returns its path."""
+    folder = pathlib.Path(folder).resolve()
+    folder.mkdir(parents=True, exist_ok=True)
+    optimise = "OPT_FAST=-O2 OPT_SLOW=-O2 OPT_GLOBAL=-O2"
+    command = ["verilator", "--binary", "--timing", "--timescale", "1ns/1ps", "-j", str(jobs),
+               "-CFLAGS", "-O2", "-MAKEFLAGS", optimise, "--top-module", TOP,
+               "-Mdir", str(folder / "obj"), "-o", str(folder / TOP), *map(str, SOURCES)]
+    try:
+        done = subprocess.run(command, cwd=folder, capture_output=True, text=True)
+    except FileNotFoundError as error:
+        raise ModelError("verilator is not on PATH") from error
+    (folder / "verilator.log").write_text(done.stdout + done.stderr)
+    binary = folder / TOP
+    if done.returncode != 0 or not binary.is_file():
+        raise ModelError(f"verilator failed, see {folder / 'verilator.log'}: {(done.stdout + done.stderr)[-800:]}")
+    return binary
+
+
+def run(binary, parameter_path, output_path, stimulus=None, tone=None):
+    """Run the testbench on a sample sequence (stimulus) or a tone (frequency, amplitude, samples).
+
+    Returns the input and output read at the end of each phi1.
+    """
+    output_path = pathlib.Path(output_path)
+    arguments = [str(binary), f"+rampf_params={parameter_path}", f"+output={output_path}"]
+    if stimulus is not None:
+        input_path = output_path.with_suffix(".in")
+        np.savetxt(input_path, np.asarray(stimulus, dtype=float), fmt="%.17g")
+        arguments.append(f"+input={input_path}")
+        count = len(stimulus)
+    else:
+        frequency, amplitude, count = tone
+        arguments += [f"+tone_hz={frequency!r}", f"+amplitude={amplitude!r}", f"+samples={int(count)}"]
+    done = subprocess.run(arguments, capture_output=True, text=True)
+    if done.returncode != 0:
+        raise ModelError(f"the model failed: {(done.stdout + done.stderr).strip()[-800:]}")
+    try:
+        data = np.loadtxt(output_path, ndmin=2)
+    except (OSError, ValueError) as error:
+        raise ModelError(f"{output_path}: unreadable model output ({error})") from error
+    if data.shape != (count, 2) or not np.all(np.isfinite(data)):
+        raise ModelError(f"{output_path}: {data.shape[0]} samples against {count}, or values that are not finite")
+    return data[:, 0], data[:, 1]
+
+
+# figures of the model
+
+def tone_gain(binary, parameter_path, folder, frequency, amplitude, window, settle):
+    """Complex gain at frequency over the last window samples of a tone run of settle + window samples."""
+    vin, vout = run(binary, parameter_path, pathlib.Path(folder) / f"tone_{frequency:.0f}.txt",
+                    tone=(frequency, amplitude, settle + window))
+    try:
+        reference = measure._bin(vin[-window:], FS, frequency)
+        output = measure._bin(vout[-window:], FS, frequency)
+    except measure.MeasureError as error:
+        raise ModelError(str(error)) from None
+    return output / reference, vin, vout
+
+
+def impulse_response(binary, parameter_path, folder, length=1024, height=0.1):
+    """Linear part of the response to one input sample of height at n = 0, per volt.
+
+    A run with zero input is subtracted, which removes the offsets.
+    """
+    folder = pathlib.Path(folder)
+    impulse = np.zeros(length)
+    impulse[0] = height
+    _, driven = run(binary, parameter_path, folder / "impulse.txt", stimulus=impulse)
+    _, quiet = run(binary, parameter_path, folder / "quiet.txt", stimulus=np.zeros(length))
+    response = (driven - quiet) / height
+    tail = np.max(abs(response[-length // 8:]))
+    if not tail < 1e-9 * np.max(abs(response)):
+        raise ModelError(f"the impulse response has not died out after {length} samples")
+    return response
+
+
+def frequency_response(response, freq):
+    freq = np.asarray(freq, dtype=float)
+    n = np.arange(len(response))
+    return np.exp(-2j * np.pi * np.outer(freq, n) / FS) @ response
+
+
+def group_delay(response, freq):
+    """Group delay in seconds, exact for the finite response: Re(sum n h z^-n / sum h z^-n) / fs."""
+    freq = np.asarray(freq, dtype=float)
+    n = np.arange(len(response))
+    kernel = np.exp(-2j * np.pi * np.outer(freq, n) / FS)
+    return np.real((kernel @ (n * response)) / (kernel @ response)) / FS
+
+
+DELAY_BAND = np.linspace(100.0, 80e3, 800)
+
+
+def delay_variation_us(response):
+    delay = group_delay(response, DELAY_BAND)
+    return float((delay.max() - delay.min()) * 1e6)
+
+
+def attenuation_db(response, frequency=400e3, reference=transfer.REFERENCE_HZ):
+    gains = abs(frequency_response(response, [frequency, reference]))
+    return float(20 * np.log10(gains[1] / gains[0]))
+
+
+def main(arguments):
+    if len(arguments) != 2 or arguments[0] != "build":
+        print("usage: python3 -m rampf.model build FOLDER", file=sys.stderr)
+        return 2
+    try:
+        print(f"built {build(arguments[1], jobs=int(os.environ.get('JOBS', '2')))}")
+    except ModelError as error:
+        print(f"rampf.model: {error}", file=sys.stderr)
+        return 1
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main(sys.argv[1:]))
