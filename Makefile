@@ -1,7 +1,7 @@
 PYTHON ?= python3
 CONFIG := signoff/rampf.toml
 
-.PHONY: test pytest signoff tone networks layout extract plot clean
+.PHONY: test pytest signoff tone networks layout extract plot model clean
 
 test: pytest extract signoff
 
@@ -29,6 +29,13 @@ extract: layout
 
 plot: layout
 	klayout -zz -r layout/plot.py -rd gds=build/gds/rampf_opamp.gds -rd png=doc/rampf_opamp_layout.png
+
+MODEL_SOURCES := model/rampf_model_bench.sv model/rampf_model.sv rtl/rampf_sequencer.sv
+
+model: build/model/rampf_model_bench
+
+build/model/rampf_model_bench: $(MODEL_SOURCES)
+	$(PYTHON) -m rampf.model build build/model
 
 clean:
 	rm -rf build
