@@ -27,6 +27,13 @@ module rampf_model (
   // charges sampled in phi1 onto the plates that join a summing node in phi2
   real q_in1, q_in2, q_fb2;
 
+  // a phase counts only if it began after init
+  logic armed1, armed2;
+
+  // The sequencer turns the chopper over on the clock edge that ends phi2, so the
+  // state of the period is taken as phi2 begins.
+  logic chop_period;
+
   // names in the parameter file
   function automatic string name_of(input int index);
     case (index)
@@ -173,6 +180,8 @@ module rampf_model (
     v1 = 0.0; v2 = 0.0; v3 = 0.0;
     s1 = 0.0; s2 = 0.0; s3 = 0.0;
     q_in1 = 0.0; q_in2 = 0.0; q_fb2 = 0.0;
+    armed1 = 1'b0;
+    armed2 = 1'b0;
     vout = 0.0;
   endtask
 
@@ -191,11 +200,11 @@ module rampf_model (
   // cpl3 in the same phase, so A2 is settled first
   task automatic end_phase2();
     settle(1, int1 * (s1 - v1) + sum1 * s1 + q_in1, 0.0,
-           int1 + sum1 + in1 + damp1, int1 + damp1, phase2, chop1, v1, s1);
+           int1 + sum1 + in1 + damp1, int1 + damp1, phase2, chop_period, v1, s1);
     settle(2, int2 * (s2 - v2) + sum2 * s2 + q_in2 + q_fb2, 0.0,
-           int2 + sum2 + in2 + fb2, int2, phase2, chop1, v2, s2);
+           int2 + sum2 + in2 + fb2, int2, phase2, chop_period, v2, s2);
     settle(3, int3 * (s3 - v3) + sum3 * s3, -cpl3 * v2,
-           int3 + sum3 + cpl3 + damp3, int3 + damp3, phase2, chop1, v3, s3);
+           int3 + sum3 + cpl3 + damp3, int3 + damp3, phase2, chop_period, v3, s3);
   endtask
 
   initial begin
@@ -203,19 +212,28 @@ module rampf_model (
     clear();
   end
 
-  // The two phases have their own processes, so the model never has to tell from the
-  // levels which phase ended when the other one rises at the same instant. A phase
-  // that ends while init is asserted clears the state like init itself.
+  // Each phase has its own processes, so the model never has to tell from the levels
+  // which phase ended while the other rises at the same instant. The phi1 that init
+  // holds high ends as init falls and is skipped in every event order, because it was
+  // never armed. phi2 rises as init falls, so it is armed without looking at init.
+  always @(posedge phi1)
+    if (!init) armed1 = 1'b1;
+
+  always @(posedge phi2) begin
+    armed2 = 1'b1;
+    chop_period = chop1;
+  end
+
   always @(negedge phi1)
     if (init) clear();
-    else begin
+    else if (armed1) begin
       end_phase1();
       vout = v3;
     end
 
   always @(negedge phi2)
     if (init) clear();
-    else begin
+    else if (armed2) begin
       end_phase2();
       vout = v3;
     end

@@ -5,13 +5,14 @@ Run as ``python3 -m rampf.model build FOLDER`` to build the testbench binary.
 import math
 import os
 import pathlib
+import re
 import subprocess
 import sys
 from dataclasses import dataclass
 
 import numpy as np
 
-from rampf import charge, network, transfer
+from rampf import charge, loop, measure, network, transfer
 
 ROOT = pathlib.Path(__file__).resolve().parent.parent
 SOURCES = [ROOT / "model/rampf_model_bench.sv", ROOT / "model/rampf_model.sv", ROOT / "rtl/rampf_sequencer.sv"]
@@ -87,6 +88,93 @@ def write_parameters(path, values):
     pathlib.Path(path).write_text("\n".join(lines) + "\n")
 
 
+# op-amp figures from the frozen-phase run
+
+OP_FILES = {"offset1": "chop1_op.raw", "offset2": "chop2_op.raw"}
+
+
+def _op_names(amp):
+    return [f"v(sump{amp})", f"v(sumn{amp})", f"v(ap{amp})", f"v(an{amp})", "v(vcm)"]
+
+
+def read_amplifiers(folder):
+    """A0, GBW and the input offset in each chopper state of A1, A2 and A3.
+
+    folder holds the frozen-phase run: chop1_op.raw and chop2_op.raw (held operating
+    points) and aK_ac.raw (output and input of op-amp K with a series injection at its
+    output). A0 is taken at the lowest frequency and GBW where the gain falls through 1.
+    """
+    folder = pathlib.Path(folder)
+    names = sorted({name for amp in (1, 2, 3) for name in _op_names(amp)})
+    points = {field: loop.read_op(folder / file, names) for field, file in OP_FILES.items()}
+    amplifiers = []
+    for amp in (1, 2, 3):
+        for field, op in points.items():
+            try:
+                loop.common_mode_check(op, amp)
+            except loop.LoopError as error:
+                raise loop.LoopError(f"{OP_FILES[field]}: {error}") from None
+        frequency, ac = loop.read_ac(folder / f"a{amp}_ac.raw", _op_names(amp)[:4])
+        gain = (ac[f"v(ap{amp})"] - ac[f"v(an{amp})"]) / (ac[f"v(sump{amp})"] - ac[f"v(sumn{amp})"])
+        if abs(np.angle(gain[0], deg=True)) > 10:
+            raise loop.LoopError(f"a{amp}_ac.raw: gain at {frequency[0]:g} Hz has a phase of "
+                                 f"{np.angle(gain[0], deg=True):.1f} degrees, not a non-inverting gain")
+        a0 = float(abs(gain[0]))
+        gbw = float(loop.unity_gain_frequency(frequency, gain))
+        offsets = {}
+        for field, op in points.items():
+            inputs = op[f"v(sump{amp})"] - op[f"v(sumn{amp})"]
+            output = op[f"v(ap{amp})"] - op[f"v(an{amp})"]
+            offsets[field] = inputs - output / a0
+        amplifiers.append(Amplifier(a0=a0, gbw=gbw, **offsets))
+    return amplifiers
+
+
+# ngspice
+
+FAILURE = re.compile(r"^\s*((Error|ERROR|Fatal|FATAL)\b|error:)|simulation\(s\) aborted|Timestep too small|"
+                     r"no such (command|vector)|Unable to open|^Undefined parameter|Too (few|many) parameters",
+                     re.IGNORECASE | re.MULTILINE)
+
+
+def deck_text(deck, header, netlist, root=ROOT, tran_stop=None):
+    """A project deck made ready for a command bench's folder.
+
+    The title stays first, the corner's header and the cells follow it, and every
+    .include of the project's own files gets a whole path. tran_stop, if given,
+    replaces the stop time of the deck's one tran line.
+    """
+    lines = pathlib.Path(deck).read_text().splitlines()
+    body = []
+    for line in lines[1:]:
+        match = re.match(r"(?i)^\.include\s+(\S+)\s*$", line)
+        if match and not os.path.isabs(match.group(1)):
+            line = f".include {pathlib.Path(root) / match.group(1)}"
+        body.append(line)
+    if tran_stop is not None:
+        tran = [k for k, line in enumerate(body) if re.match(r"(?i)^\s*\.?tran\s", line)]
+        if len(tran) != 1:
+            raise ModelError(f"{deck}: {len(tran)} tran lines, where one stop time is to be set")
+        words = body[tran[0]].split()
+        words[2] = tran_stop
+        body[tran[0]] = " ".join(words)
+    return "\n".join([lines[0], f".include {header}", f".include {netlist}", *body]) + "\n"
+
+
+def run_ngspice(deck, log):
+    """ngspice -b on deck, with its output in log; fails on any error it reports."""
+    deck, log = pathlib.Path(deck), pathlib.Path(log)
+    with open(log, "w") as handle:
+        done = subprocess.run(["ngspice", "-b", deck.name], cwd=deck.parent, stdout=handle, stderr=subprocess.STDOUT)
+    text = log.read_text(errors="replace")
+    found = FAILURE.search(text)
+    if done.returncode != 0 or found:
+        reason = found.group(0).strip() if found else f"exit code {done.returncode}"
+        line = next((line.strip() for line in text.splitlines() if found and found.group(0) in line), reason)
+        raise ModelError(f"ngspice failed on {deck.name} ({line[:200]}), see {log}")
+    return text
+
+
 # build and run
 
 def build(folder, jobs=2):
@@ -133,6 +221,64 @@ def run(binary, parameter_path, output_path, stimulus=None, tone=None):
     if data.shape != (count, 2) or not np.all(np.isfinite(data)):
         raise ModelError(f"{output_path}: {data.shape[0]} samples against {count}, or values that are not finite")
     return data[:, 0], data[:, 1]
+
+
+# figures of the model
+
+def tone_gain(binary, parameter_path, folder, frequency, amplitude, window, settle):
+    """Complex gain at frequency over the last window samples of a tone run of settle + window samples."""
+    vin, vout = run(binary, parameter_path, pathlib.Path(folder) / f"tone_{frequency:.0f}.txt",
+                    tone=(frequency, amplitude, settle + window))
+    try:
+        reference = measure._bin(vin[-window:], FS, frequency)
+        output = measure._bin(vout[-window:], FS, frequency)
+    except measure.MeasureError as error:
+        raise ModelError(str(error)) from None
+    return output / reference, vin, vout
+
+
+def impulse_response(binary, parameter_path, folder, length=1024, height=0.1):
+    """Linear part of the response to one input sample of height at n = 0, per volt.
+
+    A run with zero input is subtracted, which removes the offsets.
+    """
+    folder = pathlib.Path(folder)
+    impulse = np.zeros(length)
+    impulse[0] = height
+    _, driven = run(binary, parameter_path, folder / "impulse.txt", stimulus=impulse)
+    _, quiet = run(binary, parameter_path, folder / "quiet.txt", stimulus=np.zeros(length))
+    response = (driven - quiet) / height
+    tail = np.max(abs(response[-length // 8:]))
+    if not tail < 1e-9 * np.max(abs(response)):
+        raise ModelError(f"the impulse response has not died out after {length} samples")
+    return response
+
+
+def frequency_response(response, freq):
+    freq = np.asarray(freq, dtype=float)
+    n = np.arange(len(response))
+    return np.exp(-2j * np.pi * np.outer(freq, n) / FS) @ response
+
+
+def group_delay(response, freq):
+    """Group delay in seconds, exact for the finite response: Re(sum n h z^-n / sum h z^-n) / fs."""
+    freq = np.asarray(freq, dtype=float)
+    n = np.arange(len(response))
+    kernel = np.exp(-2j * np.pi * np.outer(freq, n) / FS)
+    return np.real((kernel @ (n * response)) / (kernel @ response)) / FS
+
+
+DELAY_BAND = np.linspace(100.0, 80e3, 800)
+
+
+def delay_variation_us(response):
+    delay = group_delay(response, DELAY_BAND)
+    return float((delay.max() - delay.min()) * 1e6)
+
+
+def attenuation_db(response, frequency=400e3, reference=transfer.REFERENCE_HZ):
+    gains = abs(frequency_response(response, [frequency, reference]))
+    return float(20 * np.log10(gains[1] / gains[0]))
 
 
 def main(arguments):

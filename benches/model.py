@@ -1,0 +1,133 @@
+"""Command bench of the model: op-amp figures and the transistor filter at this corner, then the Verilator model."""
+import os
+import pathlib
+import resource
+import sys
+
+import numpy as np
+
+sys.path.insert(0, os.path.dirname(os.path.dirname(os.path.abspath(__file__))))
+from rampf import filterrun, loop, measure, model  # noqa: E402
+
+ROOT = model.ROOT
+OPAMP_DECK = ROOT / "benches/model_opamps.sp"
+TONE_DECK = ROOT / "benches/filter_tone.sp"
+
+# the first 25 us of filter_tone hold its 100 kHz tone
+FILTER_STOP = "25u"
+FILTER_END = 25e-6
+SETTLE = 5e-6
+TONE_HZ = 1e5
+AMPLITUDE = 0.25
+PERIOD = int(model.FS / TONE_HZ)
+PHASES = ("v(xfilt.phi1)", "v(xfilt.phi2)")
+
+
+class Clock:
+    """CPU seconds of this process and its children, part by part."""
+
+    def __init__(self):
+        self.parts = {}
+        self.last = self._now()
+
+    @staticmethod
+    def _now():
+        own = resource.getrusage(resource.RUSAGE_SELF)
+        children = resource.getrusage(resource.RUSAGE_CHILDREN)
+        return own.ru_utime + own.ru_stime + children.ru_utime + children.ru_stime
+
+    def lap(self, name):
+        now = self._now()
+        self.parts[name] = now - self.last
+        self.last = now
+
+
+def phase_length(run, name, vdd):
+    """Mean time that a phase stays above vdd/2 over the tone window."""
+    wave = run.vectors[name]
+    rises = measure.crossings(run.time, wave, vdd / 2, rising=True)
+    falls = measure.crossings(run.time, wave, vdd / 2, rising=False)
+    rises = rises[rises > run.startup]
+    lengths = [falls[falls > rise][0] - rise for rise in rises if np.any(falls > rise)]
+    if len(lengths) < 4:
+        raise model.ModelError(f"{name}: {len(lengths)} whole phases after start-up")
+    return float(np.mean(lengths))
+
+
+def transistor_gain(folder, vdd):
+    """Absolute gain at 100 kHz over one period from start-up + 5 us, and the phase lengths."""
+    run = filterrun.read(folder / "filter.raw", vdd, PHASES)
+    if not run.settled:
+        raise model.ModelError(f"the filter's common modes never settled in {FILTER_STOP}s")
+    window = run.window(run.startup + SETTLE, PERIOD, end=FILTER_END)
+    gain = measure.tone(run.output(window), model.FS, TONE_HZ)[0] / AMPLITUDE
+    return gain, run.startup, [phase_length(run, name, vdd) for name in PHASES]
+
+
+def main():
+    folder = pathlib.Path(os.environ["SIGNOFF_DIR"]).resolve()
+    header = pathlib.Path(os.environ["SIGNOFF_HEADER"]).resolve()
+    netlist = pathlib.Path(os.environ["SIGNOFF_NETLIST"]).resolve()
+    vdd = float(os.environ["SIGNOFF_VDD"])
+    clock = Clock()
+
+    # op-amps, frozen in phi2 with chop1 high, and the same point with the chopper turned over
+    deck = folder / "model_opamps.sp"
+    deck.write_text(model.deck_text(OPAMP_DECK, header, netlist))
+    model.run_ngspice(deck, folder / "model_opamps.log")
+    amplifiers = model.read_amplifiers(folder)
+    clock.lap("opamps")
+
+    # transistor filter, 100 kHz tone
+    deck = folder / "filter.sp"
+    text = model.deck_text(TONE_DECK, header, netlist, tran_stop=FILTER_STOP)
+    deck.write_text(text.replace("tone.raw", "filter.raw")
+                    .replace("v(xfilt.phi1d)", "v(xfilt.phi1d) " + " ".join(PHASES)))
+    model.run_ngspice(deck, folder / "filter.log")
+    gain_transistor, startup, phases = transistor_gain(folder, vdd)
+    clock.lap("filter")
+
+    # model, built here since benches share no results
+    binary = model.build(folder / "verilator")
+    clock.lap("compile")
+
+    capacitors = model.netlist_capacitors(ROOT / "spice")
+    ideal_path = folder / "ideal.params"
+    measured_path = folder / "measured.params"
+    model.write_parameters(ideal_path, model.parameters(capacitors, phase=min(phases)))
+    measured = model.parameters(capacitors, amplifiers, phase=min(phases))
+    measured["phase1"], measured["phase2"] = phases
+    model.write_parameters(measured_path, measured)
+
+    settle = 10 * PERIOD
+    gain_ideal = abs(model.tone_gain(binary, ideal_path, folder, TONE_HZ, AMPLITUDE, PERIOD, settle)[0])
+    gain_model = abs(model.tone_gain(binary, measured_path, folder, TONE_HZ, AMPLITUDE, PERIOD, settle)[0])
+    response = model.impulse_response(binary, measured_path, folder)
+    clock.lap("model")
+
+    for amp, amplifier in enumerate(amplifiers, start=1):
+        print(f"a{amp}_a0_db = {20 * np.log10(amplifier.a0):.3f}")
+        print(f"a{amp}_gbw_mhz = {amplifier.gbw / 1e6:.3f}")
+        print(f"a{amp}_offset_mv = {(amplifier.offset1 + amplifier.offset2) / 2 * 1e3:.4f}")
+        print(f"a{amp}_offset_chop1_mv = {amplifier.offset1 * 1e3:.4f}")
+        print(f"a{amp}_offset_chop2_mv = {amplifier.offset2 * 1e3:.4f}")
+    print(f"phase1_ns = {phases[0] * 1e9:.2f}")
+    print(f"phase2_ns = {phases[1] * 1e9:.2f}")
+    print(f"startup_us = {startup * 1e6:.3f}")
+    print(f"gain100_ideal_db = {20 * np.log10(gain_ideal):.4f}")
+    print(f"gain100_model_db = {20 * np.log10(gain_model):.4f}")
+    print(f"gain100_transistor_db = {20 * np.log10(gain_transistor):.4f}")
+    print(f"gain_error_db = {20 * np.log10(gain_model / gain_transistor):.4f}")
+    print(f"gd_variation_us = {model.delay_variation_us(response):.4f}")
+    print(f"atten_400k_db = {model.attenuation_db(response):.3f}")
+    for part, seconds in clock.parts.items():
+        print(f"cpu_{part}_s = {seconds:.1f}")
+    print(f"cpu_total_s = {sum(clock.parts.values()):.1f}")
+
+
+if __name__ == "__main__":
+    try:
+        main()
+    except (model.ModelError, loop.LoopError, measure.MeasureError, OSError, KeyError) as error:
+        print(f"model bench failed: {error}", file=sys.stderr)
+        sys.exit(1)
