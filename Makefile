@@ -1,7 +1,7 @@
 PYTHON ?= python3
 CONFIG := signoff/rampf.toml
 
-.PHONY: test pytest signoff tone networks layout extract plot model clean
+.PHONY: test pytest signoff tone networks layout extract plot model records model-thd model-response clean
 
 test: pytest extract signoff
 
@@ -36,6 +36,24 @@ model: build/model/rampf_model_bench
 
 build/model/rampf_model_bench: $(MODEL_SOURCES)
 	$(PYTHON) -m rampf.model build build/model
+
+# long records on the model, with the op-amps of a model bench run at tt
+MODEL_RUN := build/sim_model
+MODEL_PARAMS := $(MODEL_RUN)/spec/model/tt/measured.params
+RECORD_SOURCE = op-amps and phases measured at tt by the model bench \
+  (signoff sim signoff/rampf.toml model --corner tt at commit $(shell git rev-parse --short HEAD)), \
+  extracted rampf_opamp with the other cells schematic
+
+$(MODEL_PARAMS):
+	signoff sim $(CONFIG) model --corner tt --out $(MODEL_RUN)
+
+records: model-thd model-response
+
+model-thd: build/model/rampf_model_bench $(MODEL_PARAMS)
+	$(PYTHON) -m rampf.records thd $(MODEL_PARAMS) doc/model_thd --source "$(RECORD_SOURCE)"
+
+model-response: build/model/rampf_model_bench $(MODEL_PARAMS)
+	$(PYTHON) -m rampf.records response $(MODEL_PARAMS) doc/model_response --source "$(RECORD_SOURCE)"
 
 clean:
 	rm -rf build

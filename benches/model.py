@@ -28,7 +28,7 @@ class Clock:
 
     def __init__(self):
         self.parts = {}
-        self.last = self._now()
+        self.last = 0.0
 
     @staticmethod
     def _now():
@@ -70,6 +70,7 @@ def main():
     netlist = pathlib.Path(os.environ["SIGNOFF_NETLIST"]).resolve()
     vdd = float(os.environ["SIGNOFF_VDD"])
     clock = Clock()
+    clock.lap("start")
 
     # op-amps, frozen in phi2 with chop1 high, and the same point with the chopper turned over
     deck = folder / "model_opamps.sp"
@@ -108,9 +109,9 @@ def main():
     for amp, amplifier in enumerate(amplifiers, start=1):
         print(f"a{amp}_a0_db = {20 * np.log10(amplifier.a0):.3f}")
         print(f"a{amp}_gbw_mhz = {amplifier.gbw / 1e6:.3f}")
-        print(f"a{amp}_offset_mv = {(amplifier.offset1 + amplifier.offset2) / 2 * 1e3:.4f}")
-        print(f"a{amp}_offset_chop1_mv = {amplifier.offset1 * 1e3:.4f}")
-        print(f"a{amp}_offset_chop2_mv = {amplifier.offset2 * 1e3:.4f}")
+        print(f"a{amp}_offset_mv = {(amplifier.offset1 + amplifier.offset2) / 2 * 1e3:.4g}")
+        print(f"a{amp}_offset_chop1_mv = {amplifier.offset1 * 1e3:.4g}")
+        print(f"a{amp}_offset_chop2_mv = {amplifier.offset2 * 1e3:.4g}")
     print(f"phase1_ns = {phases[0] * 1e9:.2f}")
     print(f"phase2_ns = {phases[1] * 1e9:.2f}")
     print(f"startup_us = {startup * 1e6:.3f}")
@@ -121,8 +122,8 @@ def main():
     print(f"gd_variation_us = {model.delay_variation_us(response):.4f}")
     print(f"atten_400k_db = {model.attenuation_db(response):.3f}")
     for part, seconds in clock.parts.items():
-        print(f"cpu_{part}_s = {seconds:.1f}")
-    print(f"cpu_total_s = {sum(clock.parts.values()):.1f}")
+        print(f"cpu_{part}_s = {seconds:.2f}")
+    print(f"cpu_total_s = {sum(clock.parts.values()):.2f}")
 
 
 if __name__ == "__main__":

@@ -210,7 +210,7 @@ def run(binary, parameter_path, output_path, stimulus=None, tone=None):
         count = len(stimulus)
     else:
         frequency, amplitude, count = tone
-        arguments += [f"+tone_hz={frequency!r}", f"+amplitude={amplitude!r}", f"+samples={int(count)}"]
+        arguments += [f"+tone_hz={float(frequency)!r}", f"+amplitude={float(amplitude)!r}", f"+samples={int(count)}"]
     done = subprocess.run(arguments, capture_output=True, text=True)
     if done.returncode != 0:
         raise ModelError(f"the model failed: {(done.stdout + done.stderr).strip()[-800:]}")
