@@ -12,6 +12,7 @@ module rampf_model_bench;
   string input_path, output_path;
   real tone_hz = 0.0;
   real amplitude = 0.0;
+  real phase_deg = 0.0;
   int samples = 0;
   int reset_periods = 3;
   int source = 0;
@@ -31,6 +32,7 @@ module rampf_model_bench;
   always #250 clk = ~clk;
 
   // stimulus: one value a sample from +input=FILE, or a sine of +tone_hz and +amplitude
+  // (+phase_deg at the first sample, since a sine at fs/2 from a zero crossing is zero)
   initial begin
     if (!$value$plusargs("output=%s", output_path))
       $fatal(1, "rampf_model_bench: give +output=FILE");
@@ -43,6 +45,7 @@ module rampf_model_bench;
           || !$value$plusargs("samples=%d", samples))
         $fatal(1, "rampf_model_bench: give +input=FILE, or +tone_hz, +amplitude and +samples");
     end
+    void'($value$plusargs("phase_deg=%f", phase_deg));
     void'($value$plusargs("reset_periods=%d", reset_periods));
     sink = $fopen(output_path, "w");
     if (sink == 0)
@@ -65,7 +68,7 @@ module rampf_model_bench;
         end
         applied = 1'b1;
       end else if (count < samples) begin
-        vin = amplitude * $sin(2.0 * PI * tone_hz * count / SAMPLE_RATE);
+        vin = amplitude * $sin(2.0 * PI * tone_hz * count / SAMPLE_RATE + PI * phase_deg / 180.0);
         applied = 1'b1;
       end else begin
         $fclose(sink);

@@ -196,7 +196,7 @@ def build(folder, jobs=2):
     return binary
 
 
-def run(binary, parameter_path, output_path, stimulus=None, tone=None):
+def run(binary, parameter_path, output_path, stimulus=None, tone=None, phase_deg=0.0):
     """Run the testbench on a sample sequence (stimulus) or a tone (frequency, amplitude, samples).
 
     Returns the input and output read at the end of each phi1.
@@ -210,7 +210,8 @@ def run(binary, parameter_path, output_path, stimulus=None, tone=None):
         count = len(stimulus)
     else:
         frequency, amplitude, count = tone
-        arguments += [f"+tone_hz={float(frequency)!r}", f"+amplitude={float(amplitude)!r}", f"+samples={int(count)}"]
+        arguments += [f"+tone_hz={float(frequency)!r}", f"+amplitude={float(amplitude)!r}", f"+samples={int(count)}",
+                      f"+phase_deg={float(phase_deg)!r}"]
     done = subprocess.run(arguments, capture_output=True, text=True)
     if done.returncode != 0:
         raise ModelError(f"the model failed: {(done.stdout + done.stderr).strip()[-800:]}")
@@ -225,10 +226,10 @@ def run(binary, parameter_path, output_path, stimulus=None, tone=None):
 
 # figures of the model
 
-def tone_gain(binary, parameter_path, folder, frequency, amplitude, window, settle):
+def tone_gain(binary, parameter_path, folder, frequency, amplitude, window, settle, phase_deg=0.0):
     """Complex gain at frequency over the last window samples of a tone run of settle + window samples."""
     vin, vout = run(binary, parameter_path, pathlib.Path(folder) / f"tone_{frequency:.0f}.txt",
-                    tone=(frequency, amplitude, settle + window))
+                    tone=(frequency, amplitude, settle + window), phase_deg=phase_deg)
     try:
         reference = measure._bin(vin[-window:], FS, frequency)
         output = measure._bin(vout[-window:], FS, frequency)

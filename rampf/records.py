@@ -41,7 +41,7 @@ def describe(values, source):
         a0 = values[f"a{amp}_a0"]
         gbw = values[f"a{amp}_gbw"]
         lines.append(f"a{amp}: " + ("ideal" if a0 == 0 else f"A0 {20 * math.log10(a0):.2f} dB, GBW {gbw / 1e6:.2f} MHz, "
-                                    f"offset {values[f'a{amp}_offset1'] * 1e3:.4f} / {values[f'a{amp}_offset2'] * 1e3:.4f} mV"))
+                                    f"offset {values[f'a{amp}_offset1'] * 1e3:.3g} / {values[f'a{amp}_offset2'] * 1e3:.3g} mV"))
     lines.append(f"phases {values['phase1'] * 1e9:.1f} / {values['phase2'] * 1e9:.1f} ns")
     return lines
 
@@ -67,7 +67,9 @@ def response_record(binary, values, folder, kilohertz):
         model.write_parameters(path, settings)
         phases = {}
         for k in sorted({k + step for k in kilohertz for step in (-1, 0, 1)} - {0, 1001}):
-            gain = model.tone_gain(binary, path, folder, k * 1e3, 0.1, WINDOW, SETTLE)[0]
+            # a cosine at fs/2, where every sample of a sine is zero
+            phase = 90.0 if 2 * k * 1e3 == FS else 0.0
+            gain = model.tone_gain(binary, path, folder, k * 1e3, 0.1, WINDOW, SETTLE, phase)[0]
             phases[k] = gain
         column = []
         for k in kilohertz:

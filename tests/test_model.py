@@ -1,6 +1,7 @@
 import math
 import pathlib
 import shutil
+import subprocess
 
 import numpy as np
 import pytest
@@ -49,8 +50,9 @@ def netted(tmp_path, name, **settings):
 def test_ideal_model_tones_match_transfer_function(binary, tmp_path):
     params = parameter_file(tmp_path, "ideal")
     numerator, denominator = transfer.coefficients()
-    for frequency, window in [(10e3, 200), (20e3, 100), (100e3, 20), (250e3, 8), (400e3, 5), (800e3, 5)]:
-        gain = model.tone_gain(binary, params, tmp_path, frequency, 0.25, window, 400)[0]
+    for frequency, window in [(10e3, 200), (20e3, 100), (100e3, 20), (250e3, 8), (400e3, 5), (800e3, 5), (1e6, 4)]:
+        phase = 90.0 if frequency == model.FS / 2 else 0.0
+        gain = model.tone_gain(binary, params, tmp_path, frequency, 0.25, window, 400, phase)[0]
         expected = signal.freqz(numerator, denominator, worN=[frequency], fs=model.FS)[1][0]
         assert 20 * math.log10(abs(gain) / abs(expected)) == pytest.approx(0, abs=0.02), frequency
         assert np.angle(gain / expected) == pytest.approx(0, abs=1e-3), frequency
@@ -249,6 +251,22 @@ def test_clipping_limits_the_output(binary, tmp_path):
     # the summing node keeps the excess charge, so the held output sits just inside the swing
     assert np.max(abs(vout)) <= 0.3
     assert np.max(abs(vout)) == pytest.approx(0.3, abs=1e-6)
+
+
+def test_icarus_runs_the_model_as_verilator_does(binary, tmp_path):
+    # the logic bench runs the model under Icarus
+    amplifiers = [Amplifier(a0=100.0, gbw=2e6, offset1=1e-3, offset2=-0.4e-3)] * 3
+    params = netted(tmp_path, "icarus", amplifiers=amplifiers)
+    _, expected = model.run(binary, params, tmp_path / "verilator.txt", tone=(20e3, 0.25, 120))
+
+    compiled = tmp_path / "bench.vvp"
+    subprocess.run(["iverilog", "-g2012", "-o", str(compiled), "-s", model.TOP, *map(str, model.SOURCES)],
+                   check=True, capture_output=True)
+    output = tmp_path / "icarus.txt"
+    subprocess.run(["vvp", "-n", str(compiled), f"+rampf_params={params}", f"+output={output}",
+                    "+tone_hz=20000.0", "+amplitude=0.25", "+samples=120"], check=True, capture_output=True)
+    found = np.loadtxt(output)[:, 1]
+    assert found == pytest.approx(expected, abs=1e-12)
 
 
 # parameter file
