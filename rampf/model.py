@@ -62,7 +62,7 @@ def netlist_capacitors(folder=network.SPICE):
     for name, (cell, node) in SUMMING.items():
         subcircuit = charge.read(folder / f"{cell}.spice")[cell]
         found[name] = sum(value for plus, minus, value in subcircuit.capacitors
-                          if {plus, minus} & {node} and {plus, minus} & {"vss", "0"}) / unit
+                          if node in (plus, minus) and {plus, minus} & {"vss", "0"}) / unit
     return {name: found[name] for name in CAPACITORS}
 
 
