@@ -110,6 +110,7 @@ module rampf_model (
     int index;
     int line;
     logic [COUNT-1:0] seen;
+    logic done;
 
     if (!$value$plusargs("rampf_params=%s", path))
       $fatal(1, "rampf_model: no parameter file, give +rampf_params=FILE");
@@ -119,23 +120,28 @@ module rampf_model (
 
     seen = '0;
     line = 0;
-    while (!$feof(handle)) begin
+    done = 1'b0;
+
+    // a flag in place of break, which Icarus 12 does not support
+    while (!done && !$feof(handle)) begin
       key = "";
       items = $fscanf(handle, " %s %f ", key, value);
-      if (items == -1 || (items == 0 && $feof(handle)))
-        break;
-      line = line + 1;
-      if (items != 2)
-        $fatal(1, "rampf_model: %s, entry %0d is not a name and a number", path, line);
-      index = -1;
-      for (int i = 0; i < COUNT; i++)
-        if (key == name_of(i)) index = i;
-      if (index < 0)
-        $fatal(1, "rampf_model: %s, entry %0d has unknown name %s", path, line, key);
-      if (seen[index])
-        $fatal(1, "rampf_model: %s, %s is given twice", path, key);
-      seen[index] = 1'b1;
-      store(index, value);
+      if (items == -1 || (items == 0 && $feof(handle))) begin
+        done = 1'b1;
+      end else begin
+        line = line + 1;
+        if (items != 2)
+          $fatal(1, "rampf_model: %s, entry %0d is not a name and a number", path, line);
+        index = -1;
+        for (int i = 0; i < COUNT; i++)
+          if (key == name_of(i)) index = i;
+        if (index < 0)
+          $fatal(1, "rampf_model: %s, entry %0d has unknown name %s", path, line, key);
+        if (seen[index])
+          $fatal(1, "rampf_model: %s, %s is given twice", path, key);
+        seen[index] = 1'b1;
+        store(index, value);
+      end
     end
     $fclose(handle);
     if (seen != {COUNT{1'b1}})
