@@ -18,24 +18,16 @@ vsrcn srcn 0 {vdd/3}
 rsrcp srcp inp 1k
 rsrcn srcn inn 1k
 
-* phases: reset until trst, nper clocked periods, then frozen
-* each phase is a train of nper pulses plus a step that sets the frozen level,
-* and its dc value is the frozen level, so op and ac see the frozen switches
-.param trst=1u tper=500n nper=14 nchop=7
-.param sphi1=0 sphi2=0 schop1=0 schop2=0
-.param tfreeze={trst+nper*tper}
-vph1 ph1s 0 dc {vdd*(1+sphi1)} pulse({vdd} 0 {trst+230n} 1n 1n 268n {tper} {nper})
-vph1f ph1 ph1s dc 0 pulse(0 {sphi1*vdd} {tfreeze+230n} 1n 1n 10 20)
-vph1d ph1ds 0 dc {vdd*(1+sphi1)} pulse({vdd} 0 {trst+235n} 1n 1n 263n {tper} {nper})
-vph1df ph1d ph1ds dc 0 pulse(0 {sphi1*vdd} {tfreeze+235n} 1n 1n 10 20)
-vph2 ph2s 0 dc {vdd*sphi2} pulse(0 {vdd} {trst+245n} 1n 1n 229n {tper} {nper})
-vph2f ph2 ph2s dc 0 pulse(0 {sphi2*vdd} {tfreeze+245n} 1n 1n 10 20)
-vph2d ph2ds 0 dc {vdd*sphi2} pulse(0 {vdd} {trst+245n} 1n 1n 234n {tper} {nper})
-vph2df ph2d ph2ds dc 0 pulse(0 {sphi2*vdd} {tfreeze+245n} 1n 1n 10 20)
-vch1 ch1s 0 dc {vdd*(1+schop1)} pulse({vdd} 0 {trst+489n} 1n 1n 499n {2*tper} {nchop})
-vch1f ch1 ch1s dc 0 pulse(0 {schop1*vdd} {tfreeze-11n} 1n 1n 10 20)
-vch2 ch2s 0 dc {vdd*schop2} pulse(0 {vdd} {trst+487n} 1n 1n 503n {2*tper} {nchop})
-vch2f ch2 ch2s dc 0 pulse(0 {schop2*vdd} {tfreeze-13n} 1n 1n 10 20)
+* phases: reset until trst, then clocked
+* each dc value is the level a phase is frozen at, which op and ac see,
+* and is set for each case in the control section
+.param trst=1u tper=500n
+vph1 ph1 0 dc 0 pulse({vdd} 0 {trst+230n} 1n 1n 268n {tper})
+vph1d ph1d 0 dc 0 pulse({vdd} 0 {trst+235n} 1n 1n 263n {tper})
+vph2 ph2 0 dc 0 pulse(0 {vdd} {trst+245n} 1n 1n 229n {tper})
+vph2d ph2d 0 dc 0 pulse(0 {vdd} {trst+245n} 1n 1n 234n {tper})
+vch1 ch1 0 dc 0 pulse({vdd} 0 {trst+489n} 1n 1n 499n {2*tper})
+vch2 ch2 0 dc 0 pulse(0 {vdd} {trst+487n} 1n 1n 503n {2*tper})
 vini ini 0 dc 0 pwl(0 {vdd} {trst} {vdd} {trst+1n} 0)
 
 * complements
@@ -131,64 +123,60 @@ xl3 ap3 an3 bp3 bn3 outp outn sump3 sumn3 xa3.g6p xa3.g6n xa3.cmo xa3.cm1 xa3.rx
 
 .control
 set wr_singlescale
+save v(vdd) v(sump1) v(sumn1) v(ap1) v(an1) v(xa1.cmo) v(xa1.cm1) v(xa1.g6p) v(xa1.g6n) v(sump2) v(sumn2) v(ap2) v(an2) v(xa2.cmo) v(xa2.cm1) v(xa2.g6p) v(xa2.g6n) v(sump3) v(sumn3) v(ap3) v(an3) v(xa3.cmo) v(xa3.cm1) v(xa3.g6p) v(xa3.g6n)
+
+* One clocked lead-in serves all four cases. Each case's holds are read 0.2 us into its
+* phase, where a clocked phase would end: phi1 with chop1 at 8.2 us, phi2 with chop1 at
+* 8.45 us, phi1 with chop2 at 8.7 us and phi2 with chop2 at 8.95 us. Up to those instants
+* a frozen phase and a clocked one are the same waveform.
+* Fourteen periods let the slow corner recover from reset. Held longer, the control nodes
+* drift by gate leakage of the loads at the fast corner, which the next refresh would
+* have removed. The transient runs at reltol=1e-4, since at 1e-3 its first step fails at
+* the slow corner (timestep too small on ibias3). The held operating point and AC go back
+* to 1e-3.
+option reltol=1e-4
+tran 0.5n 8.95u 0 10n
+option reltol=1e-3
+set lead = $curplot
+
 foreach n 1 2 3 4
+  setplot $lead
   if $n eq 1
     set tag = p1c1
-    alterparam nper=14
-    alterparam schop1=0
-    alterparam schop2=0
-  end
-  if $n eq 3
-    set tag = p1c2
-    alterparam nper=15
-    alterparam schop1=-1
-    alterparam schop2=1
-  end
-  if $n eq 1 or $n eq 3
-    alterparam sphi1=0
-    alterparam sphi2=0
-  else
-    alterparam sphi1=-1
-    alterparam sphi2=1
+    let tsample = 8.2e-6
   end
   if $n eq 2
     set tag = p2c1
+    let tsample = 8.45e-6
+  end
+  if $n eq 3
+    set tag = p1c2
+    let tsample = 8.7e-6
   end
   if $n eq 4
     set tag = p2c2
+    let tsample = 8.95e-6
   end
-  reset
-  save v(sump1) v(sumn1) v(ap1) v(an1) v(xa1.cmo) v(xa1.cm1) v(xa1.g6p) v(xa1.g6n) v(sump2) v(sumn2) v(ap2) v(an2) v(xa2.cmo) v(xa2.cm1) v(xa2.g6p) v(xa2.g6n) v(sump3) v(sumn3) v(ap3) v(an3) v(xa3.cmo) v(xa3.cm1) v(xa3.g6p) v(xa3.g6n)
 
-  * Fourteen periods let the slow corner recover from reset. The holds are sampled 0.2 us into
-  * the frozen phase, where a clocked phase would end. Held longer, the control nodes drift by
-  * gate leakage of the loads at the fast corner, which the next refresh would have removed.
-  * The transient runs at reltol=1e-4, since at 1e-3 its first step fails at the slow corner
-  * (timestep too small on ibias3). The held operating point and AC go back to 1e-3.
-  option reltol=1e-4
-  if $n eq 1
-    tran 0.5n 8.2u 0 10n
+  * linear interpolation between the points around the sample instant
+  let before = floor(mean(time le tsample) * length(time) + 0.5) - 1
+  let after = before + 1
+  if after > length(time) - 1
+    let after = before
+    let before = before - 1
   end
-  if $n eq 2
-    tran 0.5n 8.45u 0 10n
-  end
-  if $n eq 3
-    tran 0.5n 8.7u 0 10n
-  end
-  if $n eq 4
-    tran 0.5n 8.95u 0 10n
-  end
-  option reltol=1e-3
-  let last = length(time) - 1
+  let weight = (tsample - time[$&before]) / (time[$&after] - time[$&before])
+  let high = v(vdd)[$&before]
+
   foreach k 1 2 3
-    let sp = v(sump{$k})[$&last]
-    let sn = v(sumn{$k})[$&last]
-    let op = v(ap{$k})[$&last]
-    let on = v(an{$k})[$&last]
-    let cmo = v(xa{$k}.cmo)[$&last]
-    let cm1 = v(xa{$k}.cm1)[$&last]
-    let g6p = v(xa{$k}.g6p)[$&last]
-    let g6n = v(xa{$k}.g6n)[$&last]
+    let sp = v(sump{$k})[$&before] + weight * (v(sump{$k})[$&after] - v(sump{$k})[$&before])
+    let sn = v(sumn{$k})[$&before] + weight * (v(sumn{$k})[$&after] - v(sumn{$k})[$&before])
+    let op = v(ap{$k})[$&before] + weight * (v(ap{$k})[$&after] - v(ap{$k})[$&before])
+    let on = v(an{$k})[$&before] + weight * (v(an{$k})[$&after] - v(an{$k})[$&before])
+    let cmo = v(xa{$k}.cmo)[$&before] + weight * (v(xa{$k}.cmo)[$&after] - v(xa{$k}.cmo)[$&before])
+    let cm1 = v(xa{$k}.cm1)[$&before] + weight * (v(xa{$k}.cm1)[$&after] - v(xa{$k}.cm1)[$&before])
+    let g6p = v(xa{$k}.g6p)[$&before] + weight * (v(xa{$k}.g6p)[$&after] - v(xa{$k}.g6p)[$&before])
+    let g6n = v(xa{$k}.g6n)[$&before] + weight * (v(xa{$k}.g6n)[$&after] - v(xa{$k}.g6n)[$&before])
     let hsp = on - sp
     let hsn = op - sn
     let ho = (op + on)/2 - cmo
@@ -202,6 +190,27 @@ foreach n 1 2 3 4
     alter r.xl{$k}.rho resistance = 1m
     alter r.xl{$k}.rhf resistance = 1m
   end
+
+  * frozen levels of the case
+  if $n eq 1 or $n eq 3
+    alter vph1 dc = $&high
+    alter vph1d dc = $&high
+    alter vph2 dc = 0
+    alter vph2d dc = 0
+  else
+    alter vph1 dc = 0
+    alter vph1d dc = 0
+    alter vph2 dc = $&high
+    alter vph2d dc = $&high
+  end
+  if $n eq 1 or $n eq 2
+    alter vch1 dc = $&high
+    alter vch2 dc = 0
+  else
+    alter vch1 dc = 0
+    alter vch2 dc = $&high
+  end
+
   save all
   op
   write {$tag}_op.raw all
