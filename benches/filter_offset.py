@@ -9,7 +9,7 @@ from rampf import filterrun, measure  # noqa: E402
 
 # the window opens once the output has settled to a tenth of the 2 mV offset limit
 BAND = 0.2e-3
-SAMPLES = 6
+SAMPLES = 4
 
 
 def main():

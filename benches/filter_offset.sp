@@ -38,9 +38,9 @@ cloadn outn 0 2p
 
 .control
 save v(outp) v(outn) v(xfilt.phi1d) v(xfilt.v1p) v(xfilt.v1n) v(xfilt.xsec2.v2p) v(xfilt.xsec2.v2n)
-* 12 us holds start-up, settling to 0.2 mV and the six-sample window, which ended by
-* 11.26 us in every seed of the extracted op-amp at the slow corner
-tran 10n 12u 0 20n uic
+* 10.5 us holds start-up, settling to 0.2 mV and the four-sample window, which ended by
+* 9.26 us in every seed of the extracted op-amp at the slow corner
+tran 10n 10.5u 0 20n uic
 write offset.raw v(outp) v(outn) v(xfilt.phi1d) v(xfilt.v1p) v(xfilt.v1n) v(xfilt.xsec2.v2p) v(xfilt.xsec2.v2n)
 .endc
 .end
