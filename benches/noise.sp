@@ -14,24 +14,16 @@ vsrcn srcn 0 {vdd/3}
 rsrcp srcp inp 1k
 rsrcn srcn inn 1k
 
-* phases: reset until trst, nper clocked periods, then frozen
-* each phase is a train of nper pulses plus a step that sets the frozen level,
-* and its dc value is the frozen level, so op and ac see the frozen switches
-.param trst=1u tper=500n nper=14 nchop=7
-.param sphi1=0 sphi2=0 schop1=0 schop2=0
-.param tfreeze={trst+nper*tper}
-vph1 ph1s 0 dc {vdd*(1+sphi1)} pulse({vdd} 0 {trst+230n} 1n 1n 268n {tper} {nper})
-vph1f ph1 ph1s dc 0 pulse(0 {sphi1*vdd} {tfreeze+230n} 1n 1n 10 20)
-vph1d ph1ds 0 dc {vdd*(1+sphi1)} pulse({vdd} 0 {trst+235n} 1n 1n 263n {tper} {nper})
-vph1df ph1d ph1ds dc 0 pulse(0 {sphi1*vdd} {tfreeze+235n} 1n 1n 10 20)
-vph2 ph2s 0 dc {vdd*sphi2} pulse(0 {vdd} {trst+245n} 1n 1n 229n {tper} {nper})
-vph2f ph2 ph2s dc 0 pulse(0 {sphi2*vdd} {tfreeze+245n} 1n 1n 10 20)
-vph2d ph2ds 0 dc {vdd*sphi2} pulse(0 {vdd} {trst+245n} 1n 1n 234n {tper} {nper})
-vph2df ph2d ph2ds dc 0 pulse(0 {sphi2*vdd} {tfreeze+245n} 1n 1n 10 20)
-vch1 ch1s 0 dc {vdd*(1+schop1)} pulse({vdd} 0 {trst+489n} 1n 1n 499n {2*tper} {nchop})
-vch1f ch1 ch1s dc 0 pulse(0 {schop1*vdd} {tfreeze-11n} 1n 1n 10 20)
-vch2 ch2s 0 dc {vdd*schop2} pulse(0 {vdd} {trst+487n} 1n 1n 503n {2*tper} {nchop})
-vch2f ch2 ch2s dc 0 pulse(0 {schop2*vdd} {tfreeze-13n} 1n 1n 10 20)
+* phases: reset until trst, then clocked
+* each dc value is the level a phase is frozen at, which op and .noise see,
+* and is set for each phase in the control section
+.param trst=1u tper=500n
+vph1 ph1 0 dc 0 pulse({vdd} 0 {trst+230n} 1n 1n 268n {tper})
+vph1d ph1d 0 dc 0 pulse({vdd} 0 {trst+235n} 1n 1n 263n {tper})
+vph2 ph2 0 dc 0 pulse(0 {vdd} {trst+245n} 1n 1n 229n {tper})
+vph2d ph2d 0 dc 0 pulse(0 {vdd} {trst+245n} 1n 1n 234n {tper})
+vch1 ch1 0 dc 0 pulse({vdd} 0 {trst+489n} 1n 1n 499n {2*tper})
+vch2 ch2 0 dc 0 pulse(0 {vdd} {trst+487n} 1n 1n 503n {2*tper})
 vini ini 0 dc 0 pwl(0 {vdd} {trst} {vdd} {trst+1n} 0)
 
 * complements
@@ -175,63 +167,110 @@ xchkhc chkh 0 cap_cmim w=12.8u l=12.8u
 
 .control
 set cmok = 1
+save v(vdd) v(sump1) v(sumn1) v(v1p) v(v1n) v(xa1.cmo) v(xa1.cm1) v(xa1.g6p) v(xa1.g6n) v(sump2) v(sumn2) v(v2p) v(v2n) v(xa2.cmo) v(xa2.cm1) v(xa2.g6p) v(xa2.g6n) v(sump3) v(sumn3) v(outp) v(outn) v(xa3.cmo) v(xa3.cm1) v(xa3.g6p) v(xa3.g6n)
+
+* One clocked lead-in serves both phases, as in opamp_loop. The holds are read 0.2 us
+* into each phase with chop1, where a clocked phase would end: phi1 at 8.2 us and phi2
+* at 8.45 us. They are kept as variables, because every plot is destroyed after each
+* .noise run. The transient runs at reltol=1e-4, since at 1e-3 its first step fails at
+* the slow corner (timestep too small on ibias3). The held operating point and noise go
+* back to 1e-3.
+option reltol=1e-4
+tran 0.5n 8.45u 0 10n
+option reltol=1e-3
+let last = length(time) - 1
+let high = v(vdd)[$&last]
+set high = "$&high"
+
 foreach n 1 2
   if $n eq 1
-    set tag = phi1
-    set probes = ( q1 q2 q3 vo q1q2 q1q3 q2q3 q1vo q2vo q3vo )
-    alterparam sphi1=0
-    alterparam sphi2=0
+    let tsample = 8.2e-6
   else
-    set tag = phi2
-    set probes = ( q1 q2 q3 q1q2 q1q3 q2q3 )
-    alterparam sphi1=-1
-    alterparam sphi2=1
+    let tsample = 8.45e-6
   end
-  alterparam nper=14
-  alterparam schop1=0
-  alterparam schop2=0
-  reset
-  save v(sump1) v(sumn1) v(v1p) v(v1n) v(xa1.cmo) v(xa1.cm1) v(xa1.g6p) v(xa1.g6n) v(sump2) v(sumn2) v(v2p) v(v2n) v(xa2.cmo) v(xa2.cm1) v(xa2.g6p) v(xa2.g6n) v(sump3) v(sumn3) v(outp) v(outn) v(xa3.cmo) v(xa3.cm1) v(xa3.g6p) v(xa3.g6n)
 
-  * Fourteen periods let the slow corner recover from reset, and the holds are sampled 0.2 us
-  * into the frozen phase, where a clocked phase would end, as in opamp_loop.
-  * The transient runs at reltol=1e-4, since at 1e-3 its first step fails at the slow corner
-  * (timestep too small on ibias3). The held operating point and noise go back to 1e-3.
-  option reltol=1e-4
-  if $n eq 1
-    tran 0.5n 8.2u 0 10n
-  else
-    tran 0.5n 8.45u 0 10n
+  * linear interpolation between the points around the sample instant
+  let before = floor(mean(time le tsample) * length(time) + 0.5) - 1
+  let after = before + 1
+  if after > length(time) - 1
+    let after = before
+    let before = before - 1
   end
-  option reltol=1e-3
-  let last = length(time) - 1
-  let op1 = v(v1p)[$&last]
-  let on1 = v(v1n)[$&last]
-  let op2 = v(v2p)[$&last]
-  let on2 = v(v2n)[$&last]
-  let op3 = v(outp)[$&last]
-  let on3 = v(outn)[$&last]
+  let weight = (tsample - time[$&before]) / (time[$&after] - time[$&before])
+  let op1 = v(v1p)[$&before] + weight * (v(v1p)[$&after] - v(v1p)[$&before])
+  let on1 = v(v1n)[$&before] + weight * (v(v1n)[$&after] - v(v1n)[$&before])
+  let op2 = v(v2p)[$&before] + weight * (v(v2p)[$&after] - v(v2p)[$&before])
+  let on2 = v(v2n)[$&before] + weight * (v(v2n)[$&after] - v(v2n)[$&before])
+  let op3 = v(outp)[$&before] + weight * (v(outp)[$&after] - v(outp)[$&before])
+  let on3 = v(outn)[$&before] + weight * (v(outn)[$&after] - v(outn)[$&before])
   foreach k 1 2 3
-    let sp = v(sump{$k})[$&last]
-    let sn = v(sumn{$k})[$&last]
+    let sp = v(sump{$k})[$&before] + weight * (v(sump{$k})[$&after] - v(sump{$k})[$&before])
+    let sn = v(sumn{$k})[$&before] + weight * (v(sumn{$k})[$&after] - v(sumn{$k})[$&before])
     let op = op{$k}
     let on = on{$k}
-    let cmo = v(xa{$k}.cmo)[$&last]
-    let cm1 = v(xa{$k}.cm1)[$&last]
-    let g6p = v(xa{$k}.g6p)[$&last]
-    let g6n = v(xa{$k}.g6n)[$&last]
+    let cmo = v(xa{$k}.cmo)[$&before] + weight * (v(xa{$k}.cmo)[$&after] - v(xa{$k}.cmo)[$&before])
+    let cm1 = v(xa{$k}.cm1)[$&before] + weight * (v(xa{$k}.cm1)[$&after] - v(xa{$k}.cm1)[$&before])
+    let g6p = v(xa{$k}.g6p)[$&before] + weight * (v(xa{$k}.g6p)[$&after] - v(xa{$k}.g6p)[$&before])
+    let g6n = v(xa{$k}.g6n)[$&before] + weight * (v(xa{$k}.g6n)[$&after] - v(xa{$k}.g6n)[$&before])
     let hsp = on - sp
     let hsn = op - sn
     let ho = (op + on)/2 - cmo
     let hf = (g6p + g6n)/2 - cm1
-    alter vhsp{$k} dc = $&hsp
-    alter vhsn{$k} dc = $&hsn
-    alter vho{$k} dc = $&ho
-    alter vhf{$k} dc = $&hf
-    alter rhsp{$k} resistance = 1m
-    alter rhsn{$k} resistance = 1m
-    alter rho{$k} resistance = 1m
-    alter rhf{$k} resistance = 1m
+    set hsp{$n}_{$k} = "$&hsp"
+    set hsn{$n}_{$k} = "$&hsn"
+    set ho{$n}_{$k} = "$&ho"
+    set hf{$n}_{$k} = "$&hf"
+  end
+end
+
+foreach k 1 2 3
+  alter rhsp{$k} resistance = 1m
+  alter rhsn{$k} resistance = 1m
+  alter rho{$k} resistance = 1m
+  alter rhf{$k} resistance = 1m
+end
+alter vch1 dc = $high
+alter vch2 dc = 0
+
+foreach n 1 2
+  if $n eq 1
+    set tag = phi1
+    set probes = ( q1 q2 q3 vo q1q2 q1q3 q2q3 q1vo q2vo q3vo )
+    alter vph1 dc = $high
+    alter vph1d dc = $high
+    alter vph2 dc = 0
+    alter vph2d dc = 0
+    alter vhsp1 dc = $hsp1_1
+    alter vhsn1 dc = $hsn1_1
+    alter vho1 dc = $ho1_1
+    alter vhf1 dc = $hf1_1
+    alter vhsp2 dc = $hsp1_2
+    alter vhsn2 dc = $hsn1_2
+    alter vho2 dc = $ho1_2
+    alter vhf2 dc = $hf1_2
+    alter vhsp3 dc = $hsp1_3
+    alter vhsn3 dc = $hsn1_3
+    alter vho3 dc = $ho1_3
+    alter vhf3 dc = $hf1_3
+  else
+    set tag = phi2
+    set probes = ( q1 q2 q3 q1q2 q1q3 q2q3 )
+    alter vph1 dc = 0
+    alter vph1d dc = 0
+    alter vph2 dc = $high
+    alter vph2d dc = $high
+    alter vhsp1 dc = $hsp2_1
+    alter vhsn1 dc = $hsn2_1
+    alter vho1 dc = $ho2_1
+    alter vhf1 dc = $hf2_1
+    alter vhsp2 dc = $hsp2_2
+    alter vhsn2 dc = $hsn2_2
+    alter vho2 dc = $ho2_2
+    alter vhf2 dc = $hf2_2
+    alter vhsp3 dc = $hsp2_3
+    alter vhsn3 dc = $hsn2_3
+    alter vho3 dc = $ho2_3
+    alter vhf3 dc = $hf2_3
   end
 
   * The probes' expressions send every direct Newton attempt on the held operating point
