@@ -16,6 +16,18 @@ signoff:
 tone:
 	signoff sim $(CONFIG) filter_tone --corner tt
 
+# one bench at one corner, such as make sim-opamp_loop CORNER=slow
+CORNER ?= tt
+CORNER_BENCHES := filter_tone filter_offset opamp_loop opamp_settle switch_ron noise clockgen model
+LOGIC_BENCHES := logic flow
+.PHONY: $(CORNER_BENCHES:%=sim-%) $(LOGIC_BENCHES:%=sim-%)
+
+$(CORNER_BENCHES:%=sim-%):
+	signoff sim $(CONFIG) $(@:sim-%=%) --corner $(CORNER) --out build/sim/$(@:sim-%=%)
+
+$(LOGIC_BENCHES:%=sim-%):
+	signoff sim $(CONFIG) $(@:sim-%=%) --out build/sim/$(@:sim-%=%)
+
 KLAYOUT_PATH ?= $(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout
 export KLAYOUT_PATH
 

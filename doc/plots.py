@@ -26,7 +26,7 @@ MARKERS = {"tt": "o", "slow": "v", "fast": "^"}
 WIDTH = 5.0
 DPI = 100
 TONE_HZ = 2e4
-MODEL_COLUMNS = ("frequency", "magnitude_db", "group_delay_us")
+MODEL_COLUMNS = ("freq_hz", "gain_db", "group_delay_us")
 
 
 class PlotError(Exception):
@@ -41,9 +41,9 @@ def corner_supplies():
 
 
 def read_model(path):
-    """Model response from a CSV file with frequency (Hz), magnitude_db and group_delay_us."""
+    """Model response, the CSV file of the response record (freq_hz, gain_db, group_delay_us)."""
     with open(path, newline="") as source:
-        reader = csv.DictReader(source)
+        reader = csv.DictReader(line for line in source if not line.startswith("#"))
         missing = [name for name in MODEL_COLUMNS if name not in (reader.fieldnames or [])]
         if missing:
             raise PlotError(f"{path}: no column {', '.join(missing)}")
@@ -93,7 +93,7 @@ def plot_magnitude(path, model, points):
         axis.plot(freq / 1e3, 20 * np.log10(abs(transfer.response(freq))), color="C0",
                   label="derived, quantised capacitors")
         if model is not None:
-            axis.plot(model["frequency"] / 1e3, model["magnitude_db"], color="C1", linestyle="--", label="model")
+            axis.plot(model["freq_hz"] / 1e3, model["gain_db"], color="C1", linestyle="--", label="model")
         for corner, gains in points.items():
             axis.plot([TONE_HZ / 1e3, transfer.CORNER_HZ / 1e3], gains, linestyle="none", marker=MARKERS[corner], color="C3",
                       fillstyle="none", label=f"transistors, {corner}")
@@ -117,8 +117,8 @@ def plot_group_delay(path, model):
     freq = np.linspace(1e3, 200e3, 800)
     axis.plot(freq / 1e3, transfer.group_delay(freq) * 1e6, color="C0", label="derived, quantised capacitors")
     if model is not None:
-        keep = model["frequency"] <= freq[-1]
-        axis.plot(model["frequency"][keep] / 1e3, model["group_delay_us"][keep], color="C1", linestyle="--",
+        keep = model["freq_hz"] <= freq[-1]
+        axis.plot(model["freq_hz"][keep] / 1e3, model["group_delay_us"][keep], color="C1", linestyle="--",
                   label="model")
     axis.axvline(80, color="0.5", linewidth=0.8, linestyle=":")
     axis.set_xlim(0, 200)
