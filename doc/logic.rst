@@ -96,7 +96,7 @@ The release of rst_n is not synchronised, as in the generator. A release inside 
 Testbench
 ---------
 
-rtl/tb_rampf.sv drives the sequencer with a 2 MHz clock and lets it clock model/rampf_model.sv. ``python3 benches/logic.py`` (the logic command bench) writes the model's parameter file with the capacitors read from the network netlists and ideal op-amps. Every op-amp gets an input offset of 2 mV whose sign follows chop1. The script computes the expected responses with rampf.transfer from the same capacitors, compiles with ``iverilog -g2012`` and runs vvp in its own folder. It needs Icarus Verilog 13, because Icarus 12 does not compile the model. A compile error, a missing tool or file, a run over 300 s or a run that ends without exactly one failure count exits non-zero.
+rtl/tb_rampf.sv drives the sequencer with a 2 MHz clock and lets it clock model/rampf_model.sv. ``python3 benches/logic.py`` (the logic command bench) writes the model's parameter file with the capacitors read from the network netlists and ideal op-amps. Every op-amp gets an input offset of 2 mV whose sign follows chop1. The script computes the expected responses with rampf.transfer from the same capacitors, compiles with ``iverilog -g2012`` and runs vvp in its own folder. It runs under Icarus Verilog 12 (Debian) and 13 alike. A compile error, a missing tool or file, a run over 300 s or a run that ends without exactly one failure count exits non-zero.
 
 The outputs are sampled every 10 ns, 2 ns clear of the clock edges, and edge monitors check the rest:
 
