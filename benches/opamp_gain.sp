@@ -109,7 +109,7 @@ save v(sump1) v(sumn1) v(v1p) v(v1n) v(xa1.cmo) v(xa1.cm1) v(xa1.g6p) v(xa1.g6n)
 * The holds are sampled 0.2 us into the frozen phi1, where a clocked phase would end.
 * At reltol 1e-3 the first step fails at the slow corner, so the transient runs at 1e-4.
 option reltol=1e-4
-tran 0.5n 8.2u 0 10n
+tran 0.5n 8.2u 0 2n
 option reltol=1e-3
 let last = length(time) - 1
 
