@@ -7,4 +7,4 @@ The control nodes now keep their topology. A current source drives each control 
 
 With both changes every AC analysis found its operating point at tt, slow and fast with no ngspice error, and the bench took 191 s of CPU time at tt (schematic, ten clocked periods).
 
-Later, the clocked lead-ins of opamp_loop, opamp_gain and noise were given a largest step of 10 ns in place of 2 ns to save CPU time. opamp_loop and noise printed the same figures to 0.01 at every corner, and opamp_gain did at the fast corner. In the CI run of commit f355338, though, the held operating point of opamp_gain at the slow corner failed every gmin and source stepping method and then the transient operating point (timestep too small, trouble with node iref), so the drawn op-amp's configuration ended in SIGNOFF FAIL. That deck has no noopiter option, so its held point starts from the plain Newton iteration, which the slightly different last point of the coarser lead-in sent astray. opamp_gain went back to its 2 ns step, with which it gave 66.77 dB at the slow corner with no ngspice error (``signoff sim signoff/opamp.toml opamp_loop --corner slow,tt,fast``, extracted op-amp).
+Later, the clocked lead-ins of opamp_loop, opamp_gain and noise were given a largest step of 10 ns in place of 2 ns to save CPU time. opamp_loop and noise printed the same figures to 0.01 at every corner, and opamp_gain did at the fast corner. In the CI run of commit f355338, though, the held operating point of opamp_gain at the slow corner failed every gmin and source stepping method and then the transient operating point (timestep too small, trouble with node iref), so the drawn op-amp's configuration ended in SIGNOFF FAIL. The only change was the coarser lead-in, which moves the last point from which the holds are taken, and no further cause was sought. opamp_gain went back to its 2 ns step, with which it gave 66.77 dB at the slow corner with no ngspice error (``signoff sim signoff/opamp.toml opamp_loop --corner slow,tt,fast``, extracted op-amp).
