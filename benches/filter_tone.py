@@ -20,7 +20,9 @@ SETTLE_LOW = 10e-6
 def main():
     folder = os.environ.get("SIGNOFF_DIR", ".")
     vdd = float(os.environ["SIGNOFF_VDD"])
-    run = filterrun.read(os.path.join(folder, "tone.raw"), vdd, [SUPPLY])
+    # the common modes ripple by a few mV with the tone, so their final values are taken
+    # over its last whole period
+    run = filterrun.read(os.path.join(folder, "tone.raw"), vdd, [SUPPLY], final_period=1 / 2e4)
     if not run.settled:
         print("startup: a common mode never settled, so startup_us is the run length")
         print(f"startup_us = {run.time[-1] * 1e6:.3f}")

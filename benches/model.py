@@ -56,7 +56,7 @@ def phase_length(run, name, vdd):
 
 def transistor_gain(folder, vdd):
     """Absolute gain at 100 kHz over one period from start-up + 5 us, and the phase lengths."""
-    run = filterrun.read(folder / "filter.raw", vdd, PHASES)
+    run = filterrun.read(folder / "filter.raw", vdd, PHASES, final_period=1 / TONE_HZ)
     if not run.settled:
         raise model.ModelError(f"the filter's common modes never settled in {FILTER_STOP}s")
     window = run.window(run.startup + SETTLE, PERIOD, end=FILTER_END)

@@ -56,8 +56,13 @@ class FilterRun:
         return window
 
 
-def read(path, vdd, extra=()):
-    """Read a filter run; the output is read where the next stage samples, at phi1d falling."""
+def read(path, vdd, extra=(), final_period=None):
+    """Read a filter run; the output is read where the next stage samples, at phi1d falling.
+
+    Each common mode's final value is its mean over final_period at the end of the run (one
+    read instant unless given). A run that ends on a tone needs a whole period of the tone,
+    because the common modes ripple with the signal.
+    """
     time, vectors = measure.read_raw(path, PROBES + list(extra))
     instants = measure.crossings(time, vectors[PHASE], vdd / 2, rising=False)
     instants = instants[instants > RESET_END]
@@ -65,5 +70,5 @@ def read(path, vdd, extra=()):
         raise measure.MeasureError(f"{path}: no phi1d edges after reset")
 
     common_modes = [measure.sample_at(time, (vectors[p] + vectors[n]) / 2, instants) for p, n in OUTPUTS]
-    startup, settled = measure.startup_time(instants, common_modes, CM_BAND)
+    startup, settled = measure.startup_time(instants, common_modes, CM_BAND, final_period)
     return FilterRun(time, vectors, instants, startup, settled)

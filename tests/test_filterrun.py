@@ -8,10 +8,12 @@ VDD = 1.2
 FS = filterrun.FS
 
 
-def synthetic(tau=1e-6, amplitude=0.1, freq=1e5, stop=20e-6, swap=False, ripple=0.0):
+def synthetic(tau=1e-6, amplitude=0.1, freq=1e5, stop=20e-6, swap=False, ripple=0.0, tone_ripple=0.0):
     time = np.arange(0, stop, 1e-9)
     phase = np.where((time % 500e-9) < 248e-9, VDD, 0.0)
     common = 0.4 - 0.2 * np.exp(-time / tau) + ripple * np.sign(np.sin(2 * np.pi * 1e6 * time))
+    # common-mode ripple with the tone, at its peak on the last read instant
+    common = common + tone_ripple * np.cos(2 * np.pi * freq * (time - 19.748e-6))
     diff = amplitude * np.sin(2 * np.pi * freq * time)
     outp, outn = common + diff / 2, common - diff / 2
     if swap:
@@ -44,6 +46,15 @@ def test_startup_from_common_mode_band(fake_raw):
     expected = 1e-6 * np.log(0.2 / filterrun.CM_BAND)
     assert run.settled
     assert run.startup == pytest.approx(expected, abs=0.6e-6)
+
+
+def test_startup_against_the_mean_over_a_tone_period(fake_raw):
+    fake_raw(tone_ripple=4e-3)
+    # against the last read instant alone the ripple reads as start-up
+    assert filterrun.read("run.raw", VDD).startup > 10e-6
+    run = filterrun.read("run.raw", VDD, final_period=1e-5)
+    assert run.settled
+    assert 1e-6 * np.log(0.2 / 9e-3) < run.startup < 1e-6 * np.log(0.2 / 1e-3)
 
 
 def test_startup_never_settles(fake_raw):
