@@ -51,4 +51,4 @@ With the op-amp as changed for DC gain, filter_offset gives these start-up times
 Common-mode ripple read as start-up
 -----------------------------------
 
-filter_tone still read 7.26 us at the slow corner, while filter_offset started up within 4.76 us at every corner and seed. The tone run of the CI of commit f355338 showed why. With the tone at the input, every op-amp output common mode ripples with the signal, by up to 4 mV at the slow corner, and the post script took each common mode's final value from the last read instant alone, which fell near a peak of that ripple. A1's common mode sat 4.5 to 5.9 mV above that instant between 6 and 8 us, but within 4.4 mV of its mean over the last 20 kHz period. The start-up measure now takes each final value as the mean over the tone's last whole period (20 kHz in filter_tone, 100 kHz in the model bench's 25 us run), and keeps the 5 mV band. Rerun on the raw files of that CI run, the post script gives start-up times of 3.25 us (tt), 3.76 us (slow) and 2.75 us (fast), inside the 5 us budget. The 100 kHz window, which opens 5 us after start-up, then moves earlier at the slow corner, and gain_rel_db there goes from -2.981 to -2.995 dB.
+filter_tone still read 7.26 us at the slow corner, while filter_offset started up within 4.76 us at every corner and seed. The tone run of the CI of commit f355338 showed why. With the tone at the input, every op-amp output common mode ripples with the signal, by up to 4 mV at the slow corner, and the post script took each common mode's final value from the last read instant alone, which fell near a peak of that ripple. A1's common mode sat 4.5 to 5.9 mV above that instant between 6 and 8 us, but at most 4.6 mV above its mean over the last 20 kHz period. The start-up measure now takes each final value as the mean over the tone's last whole period (20 kHz in filter_tone, 100 kHz in the model bench's 25 us run), and keeps the 5 mV band. Rerun on the raw files of that CI run, the post script gives start-up times of 3.25 us (tt), 3.76 us (slow) and 2.75 us (fast), inside the 5 us budget. The 100 kHz window, which opens 5 us after start-up, then moves earlier at the slow corner, and gain_rel_db there goes from -2.981 to -2.995 dB.
