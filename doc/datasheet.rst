@@ -97,7 +97,7 @@ Reset must be asserted while the supply comes up. The testbenches ramp the suppl
 Results
 -------
 
-The figures below were printed by the .ci/run of commit cf054b9 (spec/values.csv of its signoff run of signoff/rampf.toml, which ended in SIGNOFF OPEN). Limits are the specification's. Only rampf_opamp is drawn, so every testbench that places it simulates its capacitance extraction, while the generator, the bias block and the two switch cells are schematics. Those figures are marked extracted op-amp here. signoff labels them schematic, because the configuration is of kind models and four of its five cells are not drawn. switch_ron places no op-amp, and its figure is schematic.
+The figures below were printed by the .ci/run of commit 5aa0b55 (spec/values.csv of its signoff run of signoff/rampf.toml, which ended in SIGNOFF PASS). Limits are the specification's. Only rampf_opamp is drawn, so every testbench that places it simulates its capacitance extraction, while the generator, the bias block and the two switch cells are schematics. Those figures are marked extracted op-amp here. signoff labels them schematic, because the configuration is of kind models and four of its five cells are not drawn. switch_ron places no op-amp, and its figure is schematic. The model's figures come from the real-number model, with each op-amp's DC gain, GBW and offset and the phase lengths measured on transistors at the same corner by the model bench, which also runs the transistor filter for model_agreement.
 
 .. list-table::
    :header-rows: 1
@@ -113,7 +113,7 @@ The figures below were printed by the .ci/run of commit cf054b9 (spec/values.csv
    * - Passband gain, 100 kHz against 20 kHz (passband_gain, function_typical)
      - -3.5 to -2.5 dB
      - -3.02 dB
-     - -2.98 dB
+     - -3.00 dB
      - -3.07 dB
      - extracted op-amp
      - met
@@ -134,15 +134,15 @@ The figures below were printed by the .ci/run of commit cf054b9 (spec/values.csv
    * - Start-up (startup)
      - at most 10 us
      - 3.25 us
-     - 7.26 us
-     - 2.25 us
+     - 3.76 us
+     - 2.75 us
      - extracted op-amp
      - met
    * - Output offset, mean -/+ 3 sigma over ten seeds (offset)
      - within +/- 2 mV
-     - -1.06 to 0.24 mV
-     - -1.47 to 0.66 mV
-     - -0.97 to 0.32 mV
+     - -1.06 to 0.28 mV
+     - -1.40 to 0.61 mV
+     - -1.06 to 0.43 mV
      - extracted op-amp
      - met
    * - Op-amp DC gain, worst of twelve cases (opamp_gain)
@@ -189,43 +189,43 @@ The figures below were printed by the .ci/run of commit cf054b9 (spec/values.csv
      - printed
    * - Model gain at 100 kHz less the transistor gain (model_agreement)
      - within +/- 0.3 dB
-     - pending
-     - pending
-     - pending
-     - model
-     - pending
+     - -0.04 dB
+     - 0.14 dB
+     - -0.25 dB
+     - model and extracted op-amp
+     - met
    * - Group delay variation up to 80 kHz (group_delay)
      - at most 1 us (stretch)
-     - pending
-     - pending
-     - pending
+     - 0.40 us
+     - 0.40 us
+     - 0.40 us
      - model
-     - pending
+     - met
    * - Attenuation at 400 kHz against 20 kHz (attenuation_400k)
      - shown (stretch)
-     - pending
-     - pending
-     - pending
+     - 26.4 dB
+     - 26.4 dB
+     - 26.4 dB
      - model
-     - pending
-   * - Sequencer bench failures (logic_bench)
+     - printed
+   * - Sequencer testbench failures (logic_bench)
      - none
-     - pending
+     - 0
      -
      -
-     - logic
-     - pending
+     - RTL and model
+     - met
    * - Routing violations, setup and hold slack (flow_routing, flow_setup, flow_hold)
      - none, at least 0 ns
-     - pending
+     - 0, 148.7 ns, 0.20 ns
      -
      -
-     - logic
-     - pending
+     - stock flow, slow and fast Liberty with a 5% derate
+     - met
 
-The model rows are pending because the real-number model and its command bench are not built yet. The logic and flow rows are pending because the sequencer RTL, its Icarus bench and its flow script are not built yet. No run has printed any of them, and each stands in signoff/pending.
+At the fast corner the transistors sit 0.23 dB above the model with ideal op-amps at 100 kHz (-2.95 dB against -3.17 dB), while the measured op-amps move the model by only 0.02 dB, so model_agreement keeps 0.05 dB of margin there. The cause of that transistor-level shift is not known. The logic and flow figures come from runs with no process corner: the sequencer's testbench in Icarus, and the stock flow, which times its own slow and fast Liberty corners.
 
-The noise figure is an estimate. ngspice has no periodic noise analysis, so it is built from .noise runs in each frozen clock phase, as described in Output noise estimate. Start-up at the slow corner meets its 10 us row but not the 5 us design budget, and the drift behind it is not understood yet (Start-up longer than budgeted at the slow corner). The supply power printed by the same run is 0.52 mW at the slow corner and 0.70 mW at the fast corner, where no row applies. In the same run rampf_refswitch reaches at most 2.30 kOhm over VCM +/- 0.05 V at the slow corner (schematic).
+The noise figure is an estimate. ngspice has no periodic noise analysis, so it is built from .noise runs in each frozen clock phase, as described in Output noise estimate. Start-up is read against each common mode's mean over the tone's last period, because the common modes ripple with the signal (Start-up longer than budgeted at the slow corner). The supply power printed by the same run is 0.52 mW at the slow corner and 0.70 mW at the fast corner, where no row applies. In the same run rampf_refswitch reaches at most 2.30 kOhm over VCM +/- 0.05 V at the slow corner (schematic).
 
 The drawn op-amp has its own configuration, signoff/opamp.toml, which ended in SIGNOFF PASS in the same .ci/run:
 
@@ -253,15 +253,15 @@ The drawn op-amp has its own configuration, signoff/opamp.toml, which ended in S
 Plots
 -----
 
-The plots are made by ``make plots`` from a sign-off run folder (``RUN``, default build/signoff/rampf), with the model's response added when ``MODEL`` names its CSV file. Those below come from the run folder of the .ci/run of commit cf054b9.
+The plots are made by ``make plots`` from a sign-off run folder (``RUN``, default build/signoff/rampf), with the model's response added when ``MODEL`` names its CSV file. Those below come from the run folder of the .ci/run of commit 5aa0b55, with the model's response record (doc/model_response.csv).
 
 .. figure:: rampf_magnitude.png
 
-   Gain from input to output, over the whole band and in the passband. The line is derived from the quantised capacitor ratios by rampf/transfer.py, with no simulation. It gives -0.17 dB at 20 kHz and -3.17 dB at 100 kHz. The markers are the transistor gains of filter_tone at each corner (extracted op-amp), -0.14 dB and -3.16 dB at the typical corner. The model's curve is not drawn because the model is pending.
+   Gain from input to output, over the whole band and in the passband. The line is derived from the quantised capacitor ratios by rampf/transfer.py, with no simulation. It gives -0.17 dB at 20 kHz and -3.17 dB at 100 kHz. The markers are the transistor gains of filter_tone at each corner (extracted op-amp), -0.14 dB and -3.16 dB at the typical corner. The dashed line is the real-number model with the op-amps measured at tt (Real-number model).
 
 .. figure:: rampf_group_delay.png
 
-   Group delay, derived from the quantised capacitor ratios by rampf/transfer.py, with no simulation. It includes the two samples of delay from input to the read instant. The variation up to 80 kHz (dotted) is 0.40 us, and the attenuation at 400 kHz against 20 kHz is 26.4 dB (``python3 -m rampf.transfer``). The model's curve is not drawn because the model is pending.
+   Group delay, derived from the quantised capacitor ratios by rampf/transfer.py, with no simulation. It includes the two samples of delay from input to the read instant. The variation up to 80 kHz (dotted) is 0.40 us, and the attenuation at 400 kHz against 20 kHz is 26.4 dB (``python3 -m rampf.transfer``). The dashed line is the real-number model with the op-amps measured at tt (Real-number model).
 
 .. figure:: rampf_spectrum.png
 

@@ -6,7 +6,7 @@ Runs and CPU time
 CPU time
 --------
 
-The figures come from the .ci/run of commit f73383b on a clean clone with an empty HOME, on an 8-core machine (``/usr/bin/time -v bash .ci/run``). It took 8552 s of user CPU time (142.5 minutes) and 21.2 minutes of wall time, and ended in SIGNOFF OPEN for rampf and SIGNOFF PASS for opamp. The time of each item is the sum of the wall times of its single-threaded runs, taken from the run folders, which matches the CPU time to within the load of the machine.
+The figures come from the .ci/run of commit 5aa0b55 on a clean clone with an empty HOME, on an 8-core machine (``/usr/bin/time bash .ci/run``). It took 7592 s of user CPU time (126.5 minutes) and 20.6 minutes of wall time, and ended in SIGNOFF PASS for rampf and for opamp. The time of each item is the sum of the wall times of its single-threaded runs, taken from the run folders, which matches the CPU time to within the load of the machine.
 
 .. list-table::
    :header-rows: 1
@@ -17,44 +17,56 @@ The figures come from the .ci/run of commit f73383b on a clean clone with an emp
      - Time a run (s)
    * - filter_offset, extracted op-amp
      - 30
-     - 3753
-     - 125
+     - 2898
+     - 97
    * - filter_tone, extracted op-amp
      - 3
-     - 2965
-     - 988
+     - 2592
+     - 838 to 880
+   * - model bench (op-amp figures, 25 us transistor filter, Verilator model)
+     - 3
+     - 883
+     - 284 to 301
    * - opamp_loop
      - 3
-     - 886
-     - 295
+     - 261
+     - 87
    * - noise
      - 3
-     - 475
-     - 158
+     - 195
+     - 65
    * - opamp_settle
      - 1
-     - 64
-     - 64
-   * - switch_ron
-     - 1
-     - 1
-     - 1
-   * - bias mirror fault (opamp_settle at slow)
-     - 1
-     - 67
-     - 67
+     - 57
+     - 57
    * - drawn op-amp, DC-gain deck
      - 3
-     - 320
-     - 107
+     - 299
+     - 100
+   * - stock flow of the sequencer
+     - 1
+     - 50
+     - 50
+   * - sequencer testbench
+     - 1
+     - 1
+     - 1
+   * - faults of the filter's configuration (opamp_settle at slow, opamp_loop at three corners, the sequencer testbench)
+     - 5
+     - 159 of wall time
+     -
    * - layout, extraction, DRC, LVS, layout fault, Python tests, installation
      -
-     - about 20
+     - the rest
      -
 
-The whole-filter runs take 78% of the total. The first build's CI took 86 minutes with filter_offset at reltol 5e-4. The fallback to reltol 1e-4 for both whole-filter decks, the wide-pair op-amp and the extraction raised it to 158 minutes in the first CI of this build (commit d0cfbc0, with 14 us offset runs). The KLU solver and a 13 us offset run brought it to 151 minutes (commit 3f2f51f), and the six-sample offset window in a 12 us run to the figure above.
+The whole-filter runs take 84% of the total. Over this build the total went from 142.5 minutes (commit f73383b, without the model, the flow and two faults) to the figure above, through these changes:
 
-A filter_tone run takes about 16 minutes of CPU time, so the whole-filter budget of 10 CPU minutes a run holds for filter_offset and not for filter_tone. At reltol 5e-4 a tone took 623 s at tt on the extracted op-amp, but tone runs stop there (see Whole-filter runs stop on 'timestep too small').
+- opamp_loop takes its four frozen cases from one clocked lead-in in place of four, and noise its two phases from one. Each case's holds are read where its phase would end, which is the same waveform as the frozen phase up to that instant, so every figure moved by at most 0.01.
+- The clocked lead-ins of opamp_loop and noise use a largest step of 10 ns in place of 2 ns. The DC-gain deck of the drawn op-amp keeps 2 ns, because its held operating point failed at the slow corner with 10 ns (Operating point lost when a common-mode control node was grounded).
+- filter_offset averages four samples (two chopper periods) and ends at 10.5 us in place of six samples in 12 us. Cut to those settings, the offset runs of the CI of commit cf054b9 move every corner's bounds by at most 0.07 mV, and the last window ends by 9.26 us.
+
+A filter_tone run takes 14 to 14.7 minutes of CPU time, so the whole-filter budget of 10 CPU minutes a run holds for filter_offset and the model bench's transistor run and not for filter_tone, which stays in signoff/pending. At reltol 5e-4 a tone took 623 s at tt on the extracted op-amp, but tone runs stop there, and a larger truncation-error factor stops them as well (Whole-filter run too slow for its budget).
 
 Extracted runs timed first
 --------------------------
@@ -82,7 +94,7 @@ The schematic column comes from the schematic stop count of commit 2d1a75d, run 
 Stop counts
 -----------
 
-Every whole-filter run of one CI (30 filter_offset seeds and three filter_tone corners) was counted for 'timestep too small' with the decks of commit f73383b (reltol 1e-4, KLU).
+Every whole-filter run of one CI (30 filter_offset seeds, three filter_tone corners and the model bench's three 25 us transistor runs) was counted for 'timestep too small'. All run at reltol 1e-4 with KLU.
 
 .. list-table::
    :header-rows: 1
@@ -91,16 +103,19 @@ Every whole-filter run of one CI (30 filter_offset seeds and three filter_tone c
      - Run
      - filter_offset
      - filter_tone
-   * - Schematic
-     - ``signoff sim signoff/rampf.toml filter_offset filter_tone --schematic -j 8``
-     - 0 of 30
-     - 0 of 3
+     - model bench
    * - Extracted op-amp
-     - the .ci/run above
+     - the .ci/run above (commit 5aa0b55)
      - 0 of 30
      - 0 of 3
+     - 0 of 3
+   * - Schematic
+     - ``signoff sim signoff/rampf.toml filter_offset filter_tone --schematic -j 8`` at commit f73383b (12 us offset runs)
+     - 0 of 30
+     - 0 of 3
+     -
 
-The schematic count took 5598 s of CPU time. Earlier settings, for comparison: the schematic count of commit 2d1a75d (filter_offset at reltol 1e-4 in 14 us, filter_tone at 5e-4) gave 0 of 30 offset runs and 1 of 3 tones (fast, 64.5 us). The window check below stopped at 53.0 us at reltol 5e-4 and completed at 1e-4.
+The CI run of commit f355338 ran the same decks and gave the same count. Its runs are the same deterministic runs, not a second sample. The 10.5 us offset runs and the model bench have not been counted on the schematic. The schematic count of commit f73383b took 5598 s of CPU time. Earlier settings, for comparison: the schematic count of commit 2d1a75d (filter_offset at reltol 1e-4 in 14 us, filter_tone at 5e-4) gave 0 of 30 offset runs and 1 of 3 tones (fast, 64.5 us). The window check below stopped at 53.0 us at reltol 5e-4 and completed at 1e-4.
 
 Measurement windows
 -------------------
