@@ -223,7 +223,7 @@ The figures below were printed by the .ci/run of commit 5aa0b55 (spec/values.csv
      - stock flow, slow and fast Liberty with a 5% derate
      - met
 
-At the fast corner the transistors sit 0.23 dB above the model with ideal op-amps at 100 kHz (-2.95 dB against -3.17 dB), while the measured op-amps move the model by only 0.02 dB, so model_agreement keeps 0.05 dB of margin there. The cause of that transistor-level shift is not known. The logic and flow figures come from runs with no process corner: the sequencer's testbench in Icarus, and the stock flow, which times its own slow and fast Liberty corners.
+At the fast corner the transistors sit 0.23 dB above the model with ideal op-amps at 100 kHz (-2.95 dB against -3.17 dB), while the measured op-amps move the model by only 0.02 dB, so model_agreement keeps 0.05 dB of margin there. The shift follows the transistors, not the capacitors. The model bench's 25 us transistor run, repeated with one condition changed at a time from a scratch configuration (``signoff sim`` with its own corners, extracted op-amp), gives these 100 kHz gains: -3.158 dB at tt, -3.091 dB at tt and 85 C, -3.017 dB at ff, 1.32 V and 27 C, -2.948 dB at the fast corner and -2.971 dB at the fast corner with typical capacitors. Faster and hotter transistors raise the gain, and the capacitor corner moves it by 0.02 dB. The model has ideal switches, so it carries no such term, and which switch or op-amp effect sets it has not been traced. The logic and flow figures come from runs with no process corner: the sequencer's testbench in Icarus, and the stock flow, which times its own slow and fast Liberty corners.
 
 The noise figure is an estimate. ngspice has no periodic noise analysis, so it is built from .noise runs in each frozen clock phase, as described in Output noise estimate. Start-up is read against each common mode's mean over the tone's last period, because the common modes ripple with the signal (Start-up longer than budgeted at the slow corner). The supply power printed by the same run is 0.52 mW at the slow corner and 0.70 mW at the fast corner, where no row applies. In the same run rampf_refswitch reaches at most 2.30 kOhm over VCM +/- 0.05 V at the slow corner (schematic).
 
