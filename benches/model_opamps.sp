@@ -1,73 +1,17 @@
 model_opamps: A0, GBW and input offset of A1, A2 and A3 in their networks, frozen in phi2 with chop1 high
 .include spice/rampf_integrator_network.spice
 .include spice/rampf_biquad_network.spice
+.include benches/frozen_phases.inc
 
 * Every AC solves the held operating point again. gmin stepping alone finds it in about
 * 0.25 s at tt, where the default first tries 100 plain iterations in vain.
 .option noopiter
-
-* supply, bias and common mode
-vdd vdd 0 {vdd}
-vss vss 0 0
-iref vdd iref 10u
-xbias iref ibias1 ibias2 ibias3 vcm vdd vss rampf_bias
 
 * input at vdd/3 through 1 kOhm per side
 vsrcp srcp 0 {vdd/3}
 vsrcn srcn 0 {vdd/3}
 rsrcp srcp inp 1k
 rsrcn srcn inn 1k
-
-* phases: reset until trst, nper clocked periods, then phi2 frozen high and chop1 held high
-* each source's dc value is its frozen level, so op and ac see the frozen switches
-.param trst=1u tper=500n nper=14 nchop=7
-.param tfreeze={trst+nper*tper}
-vph1s ph1s 0 dc 0 pulse({vdd} 0 {trst+230n} 1n 1n 268n {tper} {nper})
-vph1f ph1 ph1s dc 0 pulse(0 {-vdd} {tfreeze+230n} 1n 1n 10 20)
-vph1ds ph1ds 0 dc 0 pulse({vdd} 0 {trst+235n} 1n 1n 263n {tper} {nper})
-vph1df ph1d ph1ds dc 0 pulse(0 {-vdd} {tfreeze+235n} 1n 1n 10 20)
-vph2s ph2s 0 dc 0 pulse(0 {vdd} {trst+245n} 1n 1n 229n {tper} {nper})
-vph2f ph2 ph2s dc {vdd} pulse(0 {vdd} {tfreeze+245n} 1n 1n 10 20)
-vph2ds ph2ds 0 dc 0 pulse(0 {vdd} {trst+245n} 1n 1n 234n {tper} {nper})
-vph2df ph2d ph2ds dc {vdd} pulse(0 {vdd} {tfreeze+245n} 1n 1n 10 20)
-vch1s ch1s 0 dc {vdd} pulse({vdd} 0 {trst+489n} 1n 1n 499n {2*tper} {nchop})
-vch1f ch1 ch1s 0
-vch2s ch2s 0 dc 0 pulse(0 {vdd} {trst+487n} 1n 1n 503n {2*tper} {nchop})
-vch2f ch2 ch2s 0
-vini ini 0 dc 0 pwl(0 {vdd} {trst} {vdd} {trst+1n} 0)
-
-* complements
-bph1b ph1b 0 v={vdd}-v(ph1)
-bph1db ph1db 0 v={vdd}-v(ph1d)
-bph2b ph2b 0 v={vdd}-v(ph2)
-bph2db ph2db 0 v={vdd}-v(ph2d)
-bch1b ch1b 0 v={vdd}-v(ch1)
-bch2b ch2b 0 v={vdd}-v(ch2)
-binib inib 0 v={vdd}-v(ini)
-
-* 100 ohm drive
-rph1 ph1 phi1 100
-rph1b ph1b phi1_b 100
-rph1d ph1d phi1d 100
-rph1db ph1db phi1d_b 100
-rph2 ph2 phi2 100
-rph2b ph2b phi2_b 100
-rph2d ph2d phi2d 100
-rph2db ph2db phi2d_b 100
-rch1 ch1 chop1 100
-rch1b ch1b chop1_b 100
-rch2 ch2 chop2 100
-rch2b ch2b chop2_b 100
-rini ini init 100
-rinib inib init_b 100
-
-* networks, section 1 drives section 2, 2 pF per side after A3
-xnet1 inp inn sump1 sumn1 v1p v1n vcm phi1 phi1_b phi1d phi1d_b phi2 phi2_b phi2d phi2d_b vdd vss
-+ rampf_integrator_network
-xnet2 v1p v1n sump2 sumn2 v2p v2n sump3 sumn3 outp outn vcm phi1 phi1_b phi1d phi1d_b phi2 phi2_b
-+ phi2d phi2d_b vdd vss rampf_biquad_network
-cloadp outp 0 2p
-cloadn outn 0 2p
 
 * series injection at the output of one op-amp, and holds for its capacitor-only nodes
 .subckt loop_cut ap an loadp loadn sump sumn cmo g6p g6n cm1
@@ -107,13 +51,22 @@ xl3 ap3 an3 outp outn sump3 sumn3 xa3.cmo xa3.g6p xa3.g6n xa3.cm1 loop_cut
 
 .control
 set wr_singlescale
-save v(sump1) v(sumn1) v(ap1) v(an1) v(xa1.cmo) v(xa1.cm1) v(xa1.g6p) v(xa1.g6n) v(sump2) v(sumn2) v(ap2) v(an2) v(xa2.cmo) v(xa2.cm1) v(xa2.g6p) v(xa2.g6n) v(sump3) v(sumn3) v(ap3) v(an3) v(xa3.cmo) v(xa3.cm1) v(xa3.g6p) v(xa3.g6n)
+save v(vdd) v(sump1) v(sumn1) v(ap1) v(an1) v(xa1.cmo) v(xa1.cm1) v(xa1.g6p) v(xa1.g6n) v(sump2) v(sumn2) v(ap2) v(an2) v(xa2.cmo) v(xa2.cm1) v(xa2.g6p) v(xa2.g6n) v(sump3) v(sumn3) v(ap3) v(an3) v(xa3.cmo) v(xa3.cm1) v(xa3.g6p) v(xa3.g6n)
 
-* one clocked lead-in, sampled 0.2 us into the frozen phi2 where a clocked phase would end
+* One clocked lead-in. The holds are read at its end, 0.2 us into phi2 with chop1 high, where
+* a clocked phase would end, and op and ac see that state as frozen.
 option reltol=1e-4
 tran 0.5n 8.45u 0 2n
 option reltol=1e-3
 let last = length(time) - 1
+let supply = v(vdd)[$&last]
+set supply = "$&supply"
+alter vph1 dc = 0
+alter vph1d dc = 0
+alter vph2 dc = $supply
+alter vph2d dc = $supply
+alter vch1 dc = $supply
+alter vch2 dc = 0
 foreach k 1 2 3
   let sp = v(sump{$k})[$&last]
   let sn = v(sumn{$k})[$&last]
@@ -143,14 +96,12 @@ end
 save v(sump1) v(sumn1) v(ap1) v(an1) v(sump2) v(sumn2) v(ap2) v(an2) v(sump3) v(sumn3) v(ap3) v(an3) v(vcm) v(vdd)
 op
 write chop1_op.raw all
-let supply = v(vdd)
-let low = -supply
-alter vch1f dc = $&low
-alter vch2f dc = $&supply
+alter vch1 dc = 0
+alter vch2 dc = $supply
 op
 write chop2_op.raw all
-alter vch1f dc = 0
-alter vch2f dc = 0
+alter vch1 dc = $supply
+alter vch2 dc = 0
 
 * open-loop gain of each op-amp with its network as load, chop1 high
 foreach k 1 2 3

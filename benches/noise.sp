@@ -1,63 +1,13 @@
 noise: output noise estimate of the whole filter from frozen-phase .noise, sampled charges folded into 0 to 1 MHz
 .include spice/rampf_integrator_network.spice
 .include spice/rampf_biquad_network.spice
-
-* supply, bias and common mode
-vdd vdd 0 {vdd}
-vss vss 0 0
-iref vdd iref 10u
-xbias iref ibias1 ibias2 ibias3 vcm vdd vss rampf_bias
+.include benches/frozen_phases.inc
 
 * input at vdd/3 through 1 kOhm per side
 vsrcp srcp 0 dc {vdd/3} ac 1
 vsrcn srcn 0 {vdd/3}
 rsrcp srcp inp 1k
 rsrcn srcn inn 1k
-
-* phases: reset until trst, then clocked
-* each dc value is the level a phase is frozen at, which op and .noise see,
-* and is set for each phase in the control section
-.param trst=1u tper=500n
-vph1 ph1 0 dc 0 pulse({vdd} 0 {trst+230n} 1n 1n 268n {tper})
-vph1d ph1d 0 dc 0 pulse({vdd} 0 {trst+235n} 1n 1n 263n {tper})
-vph2 ph2 0 dc 0 pulse(0 {vdd} {trst+245n} 1n 1n 229n {tper})
-vph2d ph2d 0 dc 0 pulse(0 {vdd} {trst+245n} 1n 1n 234n {tper})
-vch1 ch1 0 dc 0 pulse({vdd} 0 {trst+489n} 1n 1n 499n {2*tper})
-vch2 ch2 0 dc 0 pulse(0 {vdd} {trst+487n} 1n 1n 503n {2*tper})
-vini ini 0 dc 0 pwl(0 {vdd} {trst} {vdd} {trst+1n} 0)
-
-* complements
-bph1b ph1b 0 v={vdd}-v(ph1)
-bph1db ph1db 0 v={vdd}-v(ph1d)
-bph2b ph2b 0 v={vdd}-v(ph2)
-bph2db ph2db 0 v={vdd}-v(ph2d)
-bch1b ch1b 0 v={vdd}-v(ch1)
-bch2b ch2b 0 v={vdd}-v(ch2)
-binib inib 0 v={vdd}-v(ini)
-
-* 100 ohm drive
-rph1 ph1 phi1 100
-rph1b ph1b phi1_b 100
-rph1d ph1d phi1d 100
-rph1db ph1db phi1d_b 100
-rph2 ph2 phi2 100
-rph2b ph2b phi2_b 100
-rph2d ph2d phi2d 100
-rph2db ph2db phi2d_b 100
-rch1 ch1 chop1 100
-rch1b ch1b chop1_b 100
-rch2 ch2 chop2 100
-rch2b ch2b chop2_b 100
-rini ini init 100
-rinib inib init_b 100
-
-* networks, section 1 drives section 2, 2 pF per side after A3
-xnet1 inp inn sump1 sumn1 v1p v1n vcm phi1 phi1_b phi1d phi1d_b phi2 phi2_b phi2d phi2d_b vdd vss
-+ rampf_integrator_network
-xnet2 v1p v1n sump2 sumn2 v2p v2n sump3 sumn3 outp outn vcm phi1 phi1_b phi1d phi1d_b phi2 phi2_b
-+ phi2d phi2d_b vdd vss rampf_biquad_network
-cloadp outp 0 2p
-cloadn outn 0 2p
 
 * A1
 xa1 sump1 sumn1 v1p v1n vcm ibias1 phi1 phi1_b phi2 phi2_b chop1 chop1_b chop2 chop2_b init init_b vdd vss
