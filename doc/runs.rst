@@ -60,13 +60,15 @@ The figures come from the .ci/run of commit 5aa0b55 on a clean clone with an emp
      - the rest
      -
 
+The .ci/run of commit 075de61, which only moves the frozen-phase frame of three op-amp decks into one include, printed the same figures to the last digit and 0 stops. It took 8276 s of user CPU time (137.9 minutes) and 22.4 minutes of wall time, and each item ran 8 to 10% slower than above (a filter_tone run 925 to 950 s, an offset run 106 s on average, the model bench 336 s). The same decks on the same machine thus spread by about 10% from one run to the next, which leaves 12 minutes of margin to the 150-minute budget in the slower run.
+
 The whole-filter runs take 84% of the total. Over this build the total went from 142.5 minutes (commit f73383b, without the model, the flow and two faults) to the figure above, through these changes:
 
 - opamp_loop takes its four frozen cases from one clocked lead-in in place of four, and noise its two phases from one. Each case's holds are read where its phase would end, which is the same waveform as the frozen phase up to that instant, so every figure moved by at most 0.01.
 - The clocked lead-ins of opamp_loop and noise use a largest step of 10 ns in place of 2 ns. The DC-gain deck of the drawn op-amp keeps 2 ns, because its held operating point failed at the slow corner with 10 ns (Operating point lost when a common-mode control node was grounded).
 - filter_offset averages four samples (two chopper periods) and ends at 10.5 us in place of six samples in 12 us. Cut to those settings, the offset runs of the CI of commit cf054b9 move every corner's bounds by at most 0.07 mV, and the last window ends by 9.26 us.
 
-A filter_tone run takes 14 to 14.7 minutes of CPU time, so the whole-filter budget of 10 CPU minutes a run holds for filter_offset and the model bench's transistor run and not for filter_tone, which stays in signoff/pending. At reltol 5e-4 a tone took 623 s at tt on the extracted op-amp, but tone runs stop there, and a larger truncation-error factor stops them as well (Whole-filter run too slow for its budget).
+A filter_tone run takes 14 to 15.8 minutes of CPU time over these two runs, so the whole-filter budget of 10 CPU minutes a run holds for filter_offset and the model bench's transistor run and not for filter_tone, which stays in signoff/pending. At reltol 5e-4 a tone took 623 s at tt on the extracted op-amp, but tone runs stop there, and a larger truncation-error factor stops them as well (Whole-filter run too slow for its budget).
 
 Extracted runs timed first
 --------------------------
