@@ -60,7 +60,7 @@ The figures come from the .ci/run of commit 5aa0b55 on a clean clone with an emp
      - the rest
      -
 
-The .ci/run of commit 075de61, which only moves the frozen-phase frame of three op-amp decks into one include, printed the same figures to the last digit and 0 stops. It took 8276 s of user CPU time (137.9 minutes) and 22.4 minutes of wall time, and each item ran 8 to 10% slower than above (a filter_tone run 925 to 950 s, an offset run 106 s on average, the model bench 336 s). The same decks on the same machine thus spread by about 10% from one run to the next, which leaves 12 minutes of margin to the 150-minute budget in the slower run.
+The .ci/run of commit 075de61, which only moves the frozen-phase frame of three op-amp decks into one include, printed the same figures to the last digit and 0 stops. It took 8276 s of user CPU time (137.9 minutes) and 22.4 minutes of wall time, and each item ran 8 to 10% slower than above (a filter_tone run 915 to 950 s, an offset run 106 s on average, the model bench 336 s). The same decks on the same machine thus spread by about 10% from one run to the next, which leaves 12 minutes of margin to the 150-minute budget in the slower run.
 
 The whole-filter runs take 84% of the total. Over this build the total went from 142.5 minutes (commit f73383b, without the model, the flow and two faults) to the figure above, through these changes:
 
