@@ -3,12 +3,10 @@ import math
 import os
 import pathlib
 import re
-import shutil
-import subprocess
 import sys
 
 sys.path.insert(0, os.getcwd())
-from rampf import model, transfer  # noqa: E402
+from rampf import icarus, model, transfer  # noqa: E402
 
 ROOT = pathlib.Path(__file__).resolve().parents[1]
 SOURCES = [ROOT / "rtl" / "rampf_sequencer.sv", ROOT / "model" / "rampf_model.sv", ROOT / "rtl" / "tb_rampf.sv"]
@@ -46,12 +44,6 @@ def expected(capacitors):
 def main():
     folder = pathlib.Path(os.environ.get("SIGNOFF_DIR", "build/logic")).resolve()
     folder.mkdir(parents=True, exist_ok=True)
-    for tool in ("iverilog", "vvp"):
-        if shutil.which(tool) is None:
-            raise LogicError(f"{tool} is not on PATH")
-    for source in SOURCES:
-        if not source.is_file():
-            raise LogicError(f"{source}: missing")
 
     capacitors = model.netlist_capacitors()
     chopped = model.Amplifier(offset1=OFFSET_V, offset2=-OFFSET_V)
@@ -59,19 +51,12 @@ def main():
     model.write_parameters(parameter_path, model.parameters(capacitors, amplifiers=(chopped,) * 3))
     dc_db, relative_db = expected(capacitors)
 
-    binary = folder / "tb_rampf.vvp"
-    compile_step = ["iverilog", "-g2012", "-o", str(binary), *map(str, SOURCES)]
-    run_step = ["vvp", "-n", str(binary), f"+rampf_params={parameter_path}", f"+dc_gain_db={dc_db!r}",
-                f"+relative_db={relative_db!r}", f"+tolerance_db={TOLERANCE_DB!r}",
-                f"+offset_limit={OFFSET_LIMIT_V!r}", f"+level={LEVEL_V!r}"]
-    for step in (compile_step, run_step):
-        try:
-            done = subprocess.run(step, cwd=folder, capture_output=True, text=True, timeout=TIMEOUT_S)
-        except subprocess.TimeoutExpired as error:
-            raise LogicError(f"{step[0]} did not finish in {TIMEOUT_S} s") from error
-        print(done.stdout, end="")
-        if done.returncode != 0:
-            raise LogicError(f"{step[0]} failed ({done.returncode}): {done.stderr.strip()}")
+    plusargs = [f"+rampf_params={parameter_path}", f"+dc_gain_db={dc_db!r}", f"+relative_db={relative_db!r}",
+                f"+tolerance_db={TOLERANCE_DB!r}", f"+offset_limit={OFFSET_LIMIT_V!r}", f"+level={LEVEL_V!r}"]
+    results = icarus.run(SOURCES, folder / "tb_rampf.vvp", plusargs, cwd=folder, timeout=TIMEOUT_S)
+    for result in results:
+        print(result.stdout, end="")
+    done = results[-1]
 
     counts = FAILURES.findall(done.stdout)
     if len(counts) != 1 or "$finish called" not in done.stdout + done.stderr:
@@ -81,6 +66,6 @@ def main():
 if __name__ == "__main__":
     try:
         main()
-    except (LogicError, model.ModelError, OSError) as error:
+    except (LogicError, icarus.IcarusError, model.ModelError, OSError) as error:
         print(f"logic: {error}", file=sys.stderr)
         sys.exit(1)

@@ -1,11 +1,9 @@
 """Phase order of the transistor generator against the sequencer RTL, half period by half period."""
 import pathlib
-import shutil
-import subprocess
 
 import numpy as np
 
-from rampf import measure
+from rampf import icarus, measure
 
 SIGNALS = ("phi1", "phi2", "chop1", "chop2", "init")
 HIGH = 0.9
@@ -70,21 +68,14 @@ def read_trace(path, count):
 def run_rtl(folder, stimulus_text, count):
     """Replays the clock and reset through the RTL in Icarus and returns its samples."""
     folder = pathlib.Path(folder)
-    for tool in ("iverilog", "vvp"):
-        if shutil.which(tool) is None:
-            raise SequenceError(f"{tool} is not on PATH")
     stimulus_path = folder / "replay_stimulus.txt"
     trace_path = folder / "replay_trace.txt"
-    binary = folder / "replay.vvp"
     stimulus_path.write_text(stimulus_text)
     trace_path.unlink(missing_ok=True)
-
-    steps = [["iverilog", "-g2012", "-o", str(binary), *map(str, SOURCES)],
-             ["vvp", "-n", str(binary), f"+stimulus={stimulus_path}", f"+trace={trace_path}"]]
-    for step in steps:
-        result = subprocess.run(step, capture_output=True, text=True, timeout=120)
-        if result.returncode != 0:
-            raise SequenceError(f"{step[0]} failed ({result.returncode}): {result.stdout}{result.stderr}")
+    try:
+        icarus.run(SOURCES, folder / "replay.vvp", [f"+stimulus={stimulus_path}", f"+trace={trace_path}"], timeout=120)
+    except icarus.IcarusError as error:
+        raise SequenceError(str(error)) from error
     return read_trace(trace_path, count)
 
 

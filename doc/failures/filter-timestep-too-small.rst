@@ -6,7 +6,7 @@ Some whole-filter transients stopped with ngspice's 'Timestep too small', timest
 Cause
 -----
 
-With ngspice's debug output switched on (``set ngdebug``), the nominal stop at 3.0051 us reports every node as nan before the step is cut to its minimum. After a Newton failure the transient loop of ngspice 45 cuts the step and starts again from the last iterate, and the kit's MOS and poly resistor models, all compiled Verilog-A under OSDI, evaluate at that iterate with no prediction from the last accepted point. Once one diverging iteration has produced nan, no smaller step recovers, so a single failed Newton step ends the run. The trouble node is only the first node in the netlist's order, which is why it is always a source node. A larger iteration limit (itl4 = 200) stops at the same instant.
+With ngspice's debug output switched on (``set ngdebug``), the nominal stop at 3.0051 us reports every node as nan before the step is cut to its minimum. After a Newton failure the transient loop of ngspice 45 cuts the step and starts again from the last iterate, and the kit's MOS and poly resistor models, all compiled Verilog-A under OSDI, evaluate at that iterate with no prediction from the last accepted point. Once one diverging iteration has produced nan, no smaller step recovers, so a single failed Newton step ends the run. The trouble node is only the first node in the netlist's order, which is why it is always a source node. A larger iteration limit (itl4 = 200) stops at the same instant. Later, itl4 at 4 and at 6 left the iteration count of a 10 us slice unchanged, so the option may not reach these runs (Whole-filter run too slow for its budget).
 
 The stops fall at one event. With the generator's poly delays, three of the four replayed stops lie 5.0 to 5.3 ns after a rising clock edge, where phi1 rises just after the chopper toggle and every op-amp's summing nodes, chopped nets and CMFB capacitors switch at once. With slower delays (attempt 1 below) the stops moved with that event to 7.5 to 8.1 ns after the edge.
 
