@@ -91,7 +91,7 @@ The plan was reviewed by reading before any circuit existed, and again later by 
      - risks every row (CI time-out)
      - A DC-gain-only deck for the drawn op-amp, an offset window that opens once the output has settled, extracted runs timed first, and a CPU table per item.
      - the user time of .ci/run, Runs and CPU time
-     - Met. .ci/run took 126.5 and 137.9 CPU minutes in two runs with the model bench, the flow and four faults. Both whole-filter decks run at reltol 1e-4 with the KLU solver, the offset window of four samples opens once the output has settled, so an offset run ends at 10.5 us, and each op-amp deck takes all its frozen cases from one clocked lead-in. A tone run takes 14 to 15.8 CPU minutes, over the 10-minute budget of a whole-filter run, which stays in the pending list (Runs and CPU time).
+     - Met. .ci/run took 126.5, 137.9 and 119.4 CPU minutes in three runs with the model bench, the flow and four faults. Both whole-filter decks run at reltol 1e-4 with the KLU solver, the offset window of four samples opens once the output has settled, so an offset run ends at 10.5 us, and each op-amp deck takes all its frozen cases from one clocked lead-in. A tone run takes 13.2 to 15.8 CPU minutes, over the 10-minute budget of a whole-filter run, which stays in the pending list (Runs and CPU time).
    * - R13
      - Whole-filter runs stop on 'timestep too small' a few ns after a clock edge, in about one run of eight at reltol 5e-4, and a change of setting moves the stops rather than removing them. With 33 whole-filter runs in one CI, a clean CI is unlikely.
      - risks offset, passband_gain, thd

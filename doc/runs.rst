@@ -68,7 +68,9 @@ The whole-filter runs take 84% of the total. Over this build the total went from
 - The clocked lead-ins of opamp_loop and noise use a largest step of 10 ns in place of 2 ns. The DC-gain deck of the drawn op-amp keeps 2 ns, because its held operating point failed at the slow corner with 10 ns (Operating point lost when a common-mode control node was grounded).
 - filter_offset averages four samples (two chopper periods) and ends at 10.5 us in place of six samples in 12 us. Cut to those settings, the offset runs of the CI of commit cf054b9 move every corner's bounds by at most 0.07 mV, and the last window ends by 9.26 us.
 
-A filter_tone run takes 14 to 15.8 minutes of CPU time over these two runs, so the whole-filter budget of 10 CPU minutes a run holds for filter_offset and the model bench's transistor run and not for filter_tone, which stays in signoff/pending. At reltol 5e-4 a tone took 623 s at tt on the extracted op-amp, but tone runs stop there, and a larger truncation-error factor or charge tolerance stops them as well (Whole-filter run too slow for its budget).
+The .ci/run of commit 4e916f3, whose only change to what runs is one Icarus helper shared by the logic bench and the clockgen bench's RTL replay, again printed the same figures to the last digit and 0 stops in 36 whole-filter runs. It took 7166 s of user CPU time (119.4 minutes) and 20.1 minutes of wall time, with a filter_tone run at 794 to 803 s and the 30 offset runs at 2659 s, so the machine ran about 13% faster than in the run of commit 075de61.
+
+A filter_tone run takes 13.2 to 15.8 minutes of CPU time over these three runs, so the whole-filter budget of 10 CPU minutes a run holds for filter_offset and the model bench's transistor run and not for filter_tone, which stays in signoff/pending. At reltol 5e-4 a tone took 623 s at tt on the extracted op-amp, but tone runs stop there, and a larger truncation-error factor or charge tolerance stops them as well (Whole-filter run too slow for its budget).
 
 Extracted runs timed first
 --------------------------

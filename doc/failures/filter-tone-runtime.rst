@@ -90,4 +90,4 @@ Replays of four stops from their run folders, with every node saved up to the fa
 
 Two settings were found to do nothing here: itl4 at 4 and at 6 gave the same iteration count (24826) and points as the default on the 10 us slice, so the earlier replays with itl4 = 100 here, and with itl4 = 200 in Whole-filter runs stop on 'timestep too small', may not have tested a larger iteration limit at all, and gshunt at 1e-12 and 1e-10 stopped two replays at the same instants with the same points.
 
-A CI run holds about 23 offset runs' worth of slow-corner simulation (ten offset runs, one tone, one model bench), so a stop rate of one in 20 to 40 slow runs would end about half of all CI runs, so both decks keep the default charge tolerance. With that, a tone run stays at 838 to 950 s of CPU time in CI, over its 10-minute budget, and the budget stays open with that figure.
+A CI run holds about 23 offset runs' worth of slow-corner simulation (ten offset runs, one tone, one model bench), so a stop rate of one in 20 to 40 slow runs would end about half of all CI runs, so both decks keep the default charge tolerance. With that, a tone run stays at 794 to 950 s of CPU time in CI (CI runs of commits 5aa0b55, 075de61 and 4e916f3), over its 10-minute budget, and the budget stays open with that figure.

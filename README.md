@@ -37,7 +37,7 @@ The figures below were printed by the .ci/run of commit 5aa0b55 on a clean clone
 | Sequencer flow: routing violations, setup and hold slack | none, at least 0 ns | 0, 148.7 ns, 0.20 ns | | | stock flow, slow and fast Liberty | met |
 | Drawn op-amp: DC gain, DRC, LVS | at least 60 dB | 66.4 dB | 66.8 dB | 65.6 dB | extracted | pass |
 
-Three planted faults of the filter's configuration (A3's bias mirror, A3's integrating capacitor at ten times its units, the chopper divider without its reset value) and the layout fault of the drawn op-amp are each caught in the same run. The datasheet (doc/datasheet.rst) gives the ports, the operating conditions and the main curves. The CPU time of each item and the stop counts of the whole-filter runs are in the design notes (Runs and CPU time). One project budget is open in signoff/pending: a filter_tone run takes 14 to 15.8 CPU minutes against the 10 minutes budgeted for a whole-filter run.
+Three planted faults of the filter's configuration (A3's bias mirror, A3's integrating capacitor at ten times its units, the chopper divider without its reset value) and the layout fault of the drawn op-amp are each caught in the same run. The datasheet (doc/datasheet.rst) gives the ports, the operating conditions and the main curves. The CPU time of each item and the stop counts of the whole-filter runs are in the design notes (Runs and CPU time). One project budget is open in signoff/pending: a filter_tone run takes 13.2 to 15.8 CPU minutes against the 10 minutes budgeted for a whole-filter run.
 
 ## Use
 
