@@ -88,6 +88,8 @@ The breakpoints came from a zero-amplitude pulse source on its own resistor, whi
 
 Replays of four stops from their run folders, with every node saved up to the failing step, show where they fall. The replayed ramp stop (slow seed 17) came as the generator's next-state latch resolved at a supply of about 0.5 V, which the looser tolerance crossed in steps of 20 ns, while the deck as it is takes steps of at most 6 ns there (slow seed 4 of the CI run of commit 075de61). The edge stops at the slow corner fall 8.8 to 9.1 ns after a rising edge, where the replays (slow seeds 30 and 50) show p2off rising and go_b falling, or 12.8 ns after a falling edge (slow seed 47), as phi2 rises and the next-state latch is written. Before each of these three, a PMOS stack node of the chopper gates (c1m or c2m) floated 0.17 to 0.27 V above the 1.08 V supply at -40 C. Each is the Newton failure described in Whole-filter runs stop on 'timestep too small': once one iterate is nan, no smaller step recovers.
 
+Those floating nodes are not the cause. A diagnostic copy of the generator, never the product, with an ideal 100 Mohm resistor from each of its 16 series-stack nodes to the rail on its side, stopped 2 of the 40 slow runs (among seeds 1 to 48, chgtol 1e-13 with the 6 us of breakpoints) that finished before the count was ended, at 5.763 and 9.009 us.
+
 Two settings were found to do nothing here: itl4 at 4 and at 6 gave the same iteration count (24826) and points as the default on the 10 us slice, so the earlier replays with itl4 = 100 here, and with itl4 = 200 in Whole-filter runs stop on 'timestep too small', may not have tested a larger iteration limit at all, and gshunt at 1e-12 and 1e-10 stopped two replays at the same instants with the same points.
 
 A CI run holds about 23 offset runs' worth of slow-corner simulation (ten offset runs, one tone, one model bench), so a stop rate of one in 20 to 40 slow runs would end about half of all CI runs, so both decks keep the default charge tolerance. With that, a tone run stays at 794 to 950 s of CPU time in CI (CI runs of commits 5aa0b55, 075de61 and 4e916f3), over its 10-minute budget, and the budget stays open with that figure.
