@@ -7,8 +7,9 @@ class IcarusError(Exception):
     pass
 
 
-def run(sources, binary, plusargs=(), cwd=None, timeout=300):
-    """Compiles sources into binary, runs it with the plusargs and returns the output of both steps.
+def run(sources, binary, plusargs=(), cwd=None, timeout=300, top=None):
+    """Compiles sources into binary (with top as its root module if given), runs it with the
+    plusargs and returns the output of both steps.
 
     A missing tool or source, a non-zero exit or a step past its timeout raises IcarusError.
     """
@@ -18,7 +19,8 @@ def run(sources, binary, plusargs=(), cwd=None, timeout=300):
     for source in sources:
         if not source.is_file():
             raise IcarusError(f"{source}: missing")
-    steps = [["iverilog", "-g2012", "-o", str(binary), *map(str, sources)],
+    roots = ["-s", top] if top else []
+    steps = [["iverilog", "-g2012", "-o", str(binary), *roots, *map(str, sources)],
              ["vvp", "-n", str(binary), *plusargs]]
     results = []
     for step in steps:

@@ -1,13 +1,12 @@
 import math
 import pathlib
 import shutil
-import subprocess
 
 import numpy as np
 import pytest
 from scipy import signal
 
-from rampf import charge, loop, model, network, transfer
+from rampf import charge, icarus, loop, model, network, transfer
 from rampf.model import Amplifier
 
 CASES = pathlib.Path(__file__).parent / "cases"
@@ -259,12 +258,9 @@ def test_icarus_runs_the_model_as_verilator_does(binary, tmp_path):
     params = netted(tmp_path, "icarus", amplifiers=amplifiers)
     _, expected = model.run(binary, params, tmp_path / "verilator.txt", tone=(20e3, 0.25, 120))
 
-    compiled = tmp_path / "bench.vvp"
-    subprocess.run(["iverilog", "-g2012", "-o", str(compiled), "-s", model.TOP, *map(str, model.SOURCES)],
-                   check=True, capture_output=True)
     output = tmp_path / "icarus.txt"
-    subprocess.run(["vvp", "-n", str(compiled), f"+rampf_params={params}", f"+output={output}",
-                    "+tone_hz=20000.0", "+amplitude=0.25", "+samples=120"], check=True, capture_output=True)
+    icarus.run(model.SOURCES, tmp_path / "bench.vvp", [f"+rampf_params={params}", f"+output={output}",
+               "+tone_hz=20000.0", "+amplitude=0.25", "+samples=120"], top=model.TOP)
     found = np.loadtxt(output)[:, 1]
     assert found == pytest.approx(expected, abs=1e-12)
 
