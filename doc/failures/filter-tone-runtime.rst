@@ -14,7 +14,7 @@ With every later setting a tone run at reltol 1e-4 still took about 850 s at tt,
 Charge tolerance
 ----------------
 
-A later attempt looked at where the time points of a tone run fall. In the tt tone of the CI run of commit 075de61 (71902 points over 86 us), 380 of the 422 points of a clock period lie within 20 ns after a clock edge, and the quiet rest of each half period is held only by the 20 ns largest step. There, ngspice's truncation estimate for the small charges of the generator's and the switches' devices is bound by the charge tolerance (chgtol, 1e-14 C by default), not by reltol or abstol.
+A later attempt looked at where the time points of a tone run fall. In the tt tone of the CI run of commit 075de61 (extracted op-amp, 71902 points over 86 us), 380 of the 422 points of a clock period lie within 20 ns after a clock edge, and the quiet rest of each half period is held only by the 20 ns largest step. There, ngspice's truncation estimate for the small charges of the generator's and the switches' devices is bound by the charge tolerance (chgtol, 1e-14 C by default), not by reltol or abstol.
 
 Settings were compared on the first 10 us of that tt tone, in scratch copies of its run folder, seven to eleven runs at a time on the 8-core machine, so that CPU times compare only roughly, against the deck as it is (77.0 s, 7677 points). The largest deviation of the differential output from the deck as it is, read at mid-phase instants from 2.45 to 9.95 us, is given beside each.
 
