@@ -9,11 +9,12 @@ pytest:
 	$(PYTHON) -m pytest -q tests
 
 # every configuration runs even when an earlier one fails
-signoff:
+signoff: extract
 	status=0; for config in signoff/rampf.toml signoff/opamp.toml; do \
 	  signoff run $$config || status=1; done; exit $$status
 
-tone:
+# every target that simulates reads the op-amp's extraction, so each one makes it first
+tone: extract
 	signoff sim $(CONFIG) filter_tone --corner tt
 
 # one bench at one corner, such as make sim-opamp_loop CORNER=slow
@@ -22,7 +23,7 @@ CORNER_BENCHES := filter_tone filter_offset opamp_loop opamp_settle switch_ron n
 LOGIC_BENCHES := logic flow
 .PHONY: $(CORNER_BENCHES:%=sim-%) $(LOGIC_BENCHES:%=sim-%)
 
-$(CORNER_BENCHES:%=sim-%):
+$(CORNER_BENCHES:%=sim-%): extract
 	signoff sim $(CONFIG) $(@:sim-%=%) --corner $(CORNER) --out build/sim/$(@:sim-%=%)
 
 $(LOGIC_BENCHES:%=sim-%):
@@ -68,7 +69,7 @@ RECORD_SOURCE = op-amps and phases measured at tt by the model bench \
   (signoff sim signoff/rampf.toml model --corner tt at commit $(shell git rev-parse --short HEAD)), \
   extracted rampf_opamp with the other cells schematic
 
-$(MODEL_PARAMS):
+$(MODEL_PARAMS): | extract
 	signoff sim $(CONFIG) model --corner tt --out $(MODEL_RUN)
 
 records: model-thd model-response

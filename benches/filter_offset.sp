@@ -1,6 +1,7 @@
 filter_offset: differential output offset of the whole filter with zero input
 .include spice/rampf_integrator_network.spice
 .include spice/rampf_biquad_network.spice
+.include spice/rampf_summing_wire.spice
 .include spice/rampf_integrator.spice
 .include spice/rampf_biquad.spice
 .include spice/rampf_filter.spice

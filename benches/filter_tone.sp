@@ -1,6 +1,7 @@
 filter_tone: 0.5 Vpp differential tone at 100 kHz, then at 20 kHz, into the whole filter
 .include spice/rampf_integrator_network.spice
 .include spice/rampf_biquad_network.spice
+.include spice/rampf_summing_wire.spice
 .include spice/rampf_integrator.spice
 .include spice/rampf_biquad.spice
 .include spice/rampf_filter.spice

@@ -46,5 +46,8 @@ xnet1 inp inn sump1 sumn1 v1p v1n vcm phi1 phi1_b phi1d phi1d_b phi2 phi2_b phi2
 + rampf_integrator_network
 xnet2 v1p v1n sump2 sumn2 v2p v2n sump3 sumn3 outp outn vcm phi1 phi1_b phi1d phi1d_b phi2 phi2_b
 + phi2d phi2d_b vdd vss rampf_biquad_network
+xwire1 sump1 sumn1 vss rampf_summing_wire
+xwire2 sump2 sumn2 vss rampf_summing_wire
+xwire3 sump3 sumn3 vss rampf_summing_wire
 cloadp outp 0 2p
 cloadn outn 0 2p

@@ -1,6 +1,7 @@
 model_opamps: A0, GBW and input offset of A1, A2 and A3 in their networks, frozen in phi2 with chop1 high
 .include spice/rampf_integrator_network.spice
 .include spice/rampf_biquad_network.spice
+.include spice/rampf_summing_wire.spice
 .include benches/frozen_phases.inc
 
 * Every AC solves the held operating point again. gmin stepping alone finds it in about

@@ -1,6 +1,7 @@
 noise: output noise estimate of the whole filter from frozen-phase .noise, sampled charges folded into 0 to 1 MHz
 .include spice/rampf_integrator_network.spice
 .include spice/rampf_biquad_network.spice
+.include spice/rampf_summing_wire.spice
 .include benches/frozen_phases.inc
 
 * input at vdd/3 through 1 kOhm per side

@@ -1,6 +1,7 @@
 opamp_loop: loop gain of A1, A2 and A3 with their networks, each phase and chopper state frozen
 .include spice/rampf_integrator_network.spice
 .include spice/rampf_biquad_network.spice
+.include spice/rampf_summing_wire.spice
 .include benches/frozen_phases.inc
 
 * Every AC solves the held operating point again. gmin stepping alone finds it in about

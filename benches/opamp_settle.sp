@@ -1,5 +1,6 @@
 opamp_settle: A3 with the biquad network and its load, 0.4 V differential output step in a frozen phi2
 .include spice/rampf_biquad_network.spice
+.include spice/rampf_summing_wire.spice
 
 * supply, bias and common mode
 vdd vdd 0 {vdd}
@@ -59,6 +60,8 @@ rinib inib init_b 100
 * section 2 with the next-stage load
 xnet inp inn sum2p sum2n v2p v2n sum3p sum3n outp outn vcm phi1 phi1_b phi1d phi1d_b phi2 phi2_b
 + phi2d phi2d_b vdd vss rampf_biquad_network
+xwire2 sum2p sum2n vss rampf_summing_wire
+xwire3 sum3p sum3n vss rampf_summing_wire
 xa2 sum2p sum2n v2p v2n vcm ibias2 phi1 phi1_b phi2 phi2_b chop1 chop1_b chop2 chop2_b init init_b vdd vss
 + rampf_opamp
 xa3 sum3p sum3n outp outn vcm ibias3 phi1 phi1_b phi2 phi2_b chop1 chop1_b chop2 chop2_b init init_b vdd vss

@@ -237,10 +237,11 @@ class ChargeModel:
 
 
 def filter_circuit(folder="spice"):
-    """Both networks in cascade with ideal op-amps, named as in rampf_filter."""
+    """Both networks in cascade with their summing-node wires and ideal op-amps, named as in rampf_filter."""
     folder = pathlib.Path(folder)
     integrator = read(folder / "rampf_integrator_network.spice")["rampf_integrator_network"]
     biquad = read(folder / "rampf_biquad_network.spice")["rampf_biquad_network"]
+    wire = read(folder / "rampf_summing_wire.spice")["rampf_summing_wire"]
     circuit = Circuit()
     common = {name: name for name in ("vcm", "phi1", "phi1_b", "phi1d", "phi1d_b",
                                       "phi2", "phi2_b", "phi2d", "phi2d_b", "vdd", "vss")}
@@ -248,6 +249,8 @@ def filter_circuit(folder="spice"):
                                  outp="v1p", outn="v1n"), "xsec1")
     circuit.add(biquad, dict(common, inp="v1p", inn="v1n", sum2p="sum2p", sum2n="sum2n", out2p="v2p",
                              out2n="v2n", sum3p="sum3p", sum3n="sum3n", out3p="outp", out3n="outn"), "xsec2")
+    for amp in (1, 2, 3):
+        circuit.add(wire, dict(sump=f"sum{amp}p", sumn=f"sum{amp}n", vss="vss"), f"xwire{amp}")
     circuit.amplifier("sum1p", "sum1n", "v1p", "v1n")
     circuit.amplifier("sum2p", "sum2n", "v2p", "v2n")
     circuit.amplifier("sum3p", "sum3n", "outp", "outn")

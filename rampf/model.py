@@ -23,10 +23,9 @@ CAPACITORS = ("in1", "damp1", "int1", "sum1", "in2", "fb2", "int2", "sum2", "cpl
 AMPLIFIER_FIELDS = ("a0", "gbw", "offset1", "offset2")
 NAMES = CAPACITORS + tuple(f"a{amp}_{field}" for amp in (1, 2, 3) for field in AMPLIFIER_FIELDS) + ("phase1", "phase2", "swing")
 
-# summing nodes of the p half of each section, as named inside the networks
-SUMMING = {"sum1": ("rampf_integrator_network", "sumn"),
-           "sum2": ("rampf_biquad_network", "sum2n"),
-           "sum3": ("rampf_biquad_network", "sum3n")}
+# each summing node's wire to its op-amp, read at the wire cell's p port
+SUMMING = ("sum1", "sum2", "sum3")
+WIRE = ("rampf_summing_wire", "sump")
 
 # half the period less the generator's dead time at each transition
 PHASE_S = 235e-9
@@ -54,15 +53,16 @@ IDEAL = Amplifier()
 def netlist_capacitors(folder=network.SPICE):
     """Capacitors of the p half in units, read from the network netlists.
 
-    The summing-node entries add every capacitor from a summing node to vss or ground.
+    The summing-node entries add every capacitor of the wire cell from its port to vss or ground.
     """
     folder = pathlib.Path(folder)
     found = dict(network.read_capacitors(folder))
-    unit = transfer.unit_capacitance()
-    for name, (cell, node) in SUMMING.items():
-        subcircuit = charge.read(folder / f"{cell}.spice")[cell]
-        found[name] = sum(value for plus, minus, value in subcircuit.capacitors
-                          if node in (plus, minus) and {plus, minus} & {"vss", "0"}) / unit
+    cell, node = WIRE
+    wire = charge.read(folder / f"{cell}.spice")[cell]
+    to_ground = sum(value for plus, minus, value in wire.capacitors
+                    if node in (plus, minus) and {plus, minus} & {"vss", "0"})
+    for name in SUMMING:
+        found[name] = to_ground / transfer.unit_capacitance()
     return {name: found[name] for name in CAPACITORS}
 
 

@@ -10,9 +10,6 @@ from rampf import transfer
 COMMAND = "python3 -m rampf.network"
 SPICE = pathlib.Path("spice")
 
-SUMMING_WIRE_F = "25f"
-WIRE_COMMENT = "wire estimates, about 150 um from the capacitor array to the op-amp gates"
-
 PHASES = {
     "phi1": ("phi1", "phi1_b"),
     "phi2": ("phi2", "phi2_b"),
@@ -65,7 +62,10 @@ class Netlist:
             f".subckt {self.name} " + " ".join(self.ports[:8]),
             "+ " + " ".join(self.ports[8:]),
         ]
-        return "\n".join(header + self.lines + [f".ends {self.name}", ""])
+        body = list(self.lines)
+        while body and not body[-1]:
+            body.pop()
+        return "\n".join(header + body + [f".ends {self.name}", ""])
 
 
 def _table_comment(netlist, capacitors, names):
@@ -107,10 +107,6 @@ def integrator_network(capacitors):
         net.switch(f"tr{half}", top, "vcm", "phi1", "rampf_refswitch")
         net.switch(f"ts{half}", top, summing_node, "phi2", "rampf_refswitch")
         net.blank()
-
-    net.comment(WIRE_COMMENT)
-    net.lines.append(f"cwsump sump vss {SUMMING_WIRE_F}")
-    net.lines.append(f"cwsumn sumn vss {SUMMING_WIRE_F}")
     return net.text()
 
 
@@ -152,10 +148,6 @@ def biquad_network(capacitors):
         net.switch(f"wr{half}", f"w{half}", "vcm", "phi1", "rampf_refswitch")
         net.switch(f"ws{half}", f"w{half}", sum3, "phi2", "rampf_refswitch")
         net.blank()
-
-    net.comment(WIRE_COMMENT)
-    for node in ("sum2p", "sum2n", "sum3p", "sum3n"):
-        net.lines.append(f"cw{node} {node} vss {SUMMING_WIRE_F}")
     return net.text()
 
 

@@ -7,4 +7,6 @@ xamp3 sum3p sum3n outp outn vcm ibias3 phi1 phi1_b phi2 phi2_b chop1 chop1_b cho
 + vdd vss rampf_opamp
 xnet inp inn sum2p sum2n v2p v2n sum3p sum3n outp outn vcm phi1 phi1_b phi1d phi1d_b phi2 phi2_b
 + phi2d phi2d_b vdd vss rampf_biquad_network
+xwire2 sum2p sum2n vss rampf_summing_wire
+xwire3 sum3p sum3n vss rampf_summing_wire
 .ends rampf_biquad

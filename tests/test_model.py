@@ -276,7 +276,7 @@ def test_capacitors_are_read_from_the_netlists():
 
 
 def test_patched_netlist_moves_the_model(tmp_path):
-    for name in ("rampf_integrator_network", "rampf_biquad_network"):
+    for name in ("rampf_integrator_network", "rampf_biquad_network", "rampf_summing_wire"):
         shutil.copy(ROOT / "spice" / f"{name}.spice", tmp_path)
     path = tmp_path / "rampf_biquad_network.spice"
     text = path.read_text()
