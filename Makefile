@@ -1,9 +1,9 @@
 PYTHON ?= python3
 CONFIG := signoff/rampf.toml
 
-.PHONY: test pytest signoff tone networks layout extract plot plots model logic flow records model-thd model-response clean
+.PHONY: test pytest signoff clockgen-check tone networks layout extract plot plots model logic flow records model-thd model-response clean
 
-test: pytest extract signoff
+test: pytest extract clockgen-check signoff
 
 pytest:
 	$(PYTHON) -m pytest -q tests
@@ -12,6 +12,12 @@ pytest:
 signoff: extract
 	status=0; for config in signoff/rampf.toml signoff/opamp.toml; do \
 	  signoff run $$config || status=1; done; exit $$status
+
+# The generator's intervals, chopper overlaps and order, judged at three corners. No locked
+# row carries them and signoff's goals read only rows' figures, so this check is the project's.
+clockgen-check:
+	signoff sim $(CONFIG) clockgen --corner tt,slow,fast --out build/clockgen
+	$(PYTHON) -m rampf.generator_check build/clockgen/spec/clockgen
 
 # every target that simulates reads the op-amp's extraction, so each one makes it first
 tone: extract
