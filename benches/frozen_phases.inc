@@ -51,3 +51,15 @@ xwire2 sump2 sumn2 vss rampf_summing_wire
 xwire3 sump3 sumn3 vss rampf_summing_wire
 cloadp outp 0 2p
 cloadn outn 0 2p
+
+* Hold for a capacitor-only node: the mean of plus and minus less a battery set to their
+* clocked difference, through a switch resistor (1e18 ohm in the transient, 1 mOhm after it)
+* and 1e12 H, which carries gate leakage with no drop. A summing node's hold names the
+* opposite output twice.
+.subckt hold node plus minus
+ehalf m 0 plus 0 0.5
+ehold a m minus 0 0.5
+vhold a b 0
+rhold b c 1e18
+lhold c node 1e12
+.ends hold

@@ -7,11 +7,17 @@ import sys
 
 ROOT = pathlib.Path(__file__).resolve().parents[1]
 sys.path.insert(0, str(ROOT))
-from rampf import network, noise, transfer  # noqa: E402
+from rampf import holds, network, noise, transfer  # noqa: E402
 
 DECK = ROOT / "benches" / "noise.sp"
 CHECKS = {"chkp": "rppd", "chkh": "rhigh"}
 CHECK_LIMITS = (0.95, 1.05)
+
+# frozen states of the two phases, their sample instants counted back from the end of the lead-in
+CASES = {"phi1": holds.Case("p1c1", 0.25e-6), "phi2": holds.Case("p2c1", 0.0)}
+AMPLIFIERS = [holds.OpAmp("a1", "xa1", ("sump1", "sumn1"), ("v1p", "v1n")),
+              holds.OpAmp("a2", "xa2", ("sump2", "sumn2"), ("v2p", "v2n")),
+              holds.OpAmp("a3", "xa3", ("sump3", "sumn3"), ("outp", "outn"))]
 
 
 def deck_weights(path=DECK):
@@ -56,7 +62,19 @@ def main(folder, temperature_c):
     folder = pathlib.Path(folder)
     check_weights(deck_weights(), ROOT / "spice")
 
-    # kit devices first, since a silent resistor would make every term below read low
+    # held operating points first, since every listing below was taken in them
+    record = []
+    for phase, case in CASES.items():
+        try:
+            held, worst = holds.check(folder, case, AMPLIFIERS)
+        except holds.HoldError as error:
+            print(f"noise: no figures, {error}")
+            return 1
+        record.append(f"{phase}_chop1_hold_error_mv = {worst * 1e3:.4f}")
+        record += holds.record(folder, case, f"{phase}_chop1", AMPLIFIERS, held, folder / "cells.spice")
+    print("\n".join(record))
+
+    # kit devices before the terms, since a silent resistor would make every term read low
     checks = {}
     for probe, device in CHECKS.items():
         nyquist, ktc, capacitance = kit_check(folder, probe, temperature_c)
@@ -134,6 +152,6 @@ if __name__ == "__main__":
         sys.exit(1)
     try:
         sys.exit(main(os.environ.get("SIGNOFF_DIR", "."), temperature))
-    except (noise.NoiseError, ValueError) as error:
+    except (noise.NoiseError, holds.HoldError, ValueError) as error:
         print(f"noise: {error}")
         sys.exit(1)

@@ -14,73 +14,31 @@ rsrcn srcn inn 1k
 xa1 sump1 sumn1 v1p v1n vcm ibias1 phi1 phi1_b phi2 phi2_b chop1 chop1_b chop2 chop2_b init init_b vdd vss
 + rampf_opamp
 
-* A1 holds: battery, switch resistor (1e18 ohm in the transient), 1e12 H
-ehsp1 hsp1a 0 v1n 0 1
-vhsp1 hsp1a hsp1b 0
-rhsp1 hsp1b hsp1c 1e18
-lhsp1 hsp1c sump1 1e12
-ehsn1 hsn1a 0 v1p 0 1
-vhsn1 hsn1a hsn1b 0
-rhsn1 hsn1b hsn1c 1e18
-lhsn1 hsn1c sumn1 1e12
-ehop1 hop1 0 v1p 0 0.5
-ehon1 ho1a hop1 v1n 0 0.5
-vho1 ho1a ho1b 0
-rho1 ho1b ho1c 1e18
-lho1 ho1c xa1.cmo 1e12
-ehfp1 hfp1 0 xa1.g6p 0 0.5
-ehfn1 hf1a hfp1 xa1.g6n 0 0.5
-vhf1 hf1a hf1b 0
-rhf1 hf1b hf1c 1e18
-lhf1 hf1c xa1.cm1 1e12
+* A1 holds
+xhsp1 sump1 v1n v1n hold
+xhsn1 sumn1 v1p v1p hold
+xho1 xa1.cmo v1p v1n hold
+xhf1 xa1.cm1 xa1.g6p xa1.g6n hold
 
 * A2
 xa2 sump2 sumn2 v2p v2n vcm ibias2 phi1 phi1_b phi2 phi2_b chop1 chop1_b chop2 chop2_b init init_b vdd vss
 + rampf_opamp
 
-* A2 holds: battery, switch resistor (1e18 ohm in the transient), 1e12 H
-ehsp2 hsp2a 0 v2n 0 1
-vhsp2 hsp2a hsp2b 0
-rhsp2 hsp2b hsp2c 1e18
-lhsp2 hsp2c sump2 1e12
-ehsn2 hsn2a 0 v2p 0 1
-vhsn2 hsn2a hsn2b 0
-rhsn2 hsn2b hsn2c 1e18
-lhsn2 hsn2c sumn2 1e12
-ehop2 hop2 0 v2p 0 0.5
-ehon2 ho2a hop2 v2n 0 0.5
-vho2 ho2a ho2b 0
-rho2 ho2b ho2c 1e18
-lho2 ho2c xa2.cmo 1e12
-ehfp2 hfp2 0 xa2.g6p 0 0.5
-ehfn2 hf2a hfp2 xa2.g6n 0 0.5
-vhf2 hf2a hf2b 0
-rhf2 hf2b hf2c 1e18
-lhf2 hf2c xa2.cm1 1e12
+* A2 holds
+xhsp2 sump2 v2n v2n hold
+xhsn2 sumn2 v2p v2p hold
+xho2 xa2.cmo v2p v2n hold
+xhf2 xa2.cm1 xa2.g6p xa2.g6n hold
 
 * A3
 xa3 sump3 sumn3 outp outn vcm ibias3 phi1 phi1_b phi2 phi2_b chop1 chop1_b chop2 chop2_b init init_b vdd vss
 + rampf_opamp
 
-* A3 holds: battery, switch resistor (1e18 ohm in the transient), 1e12 H
-ehsp3 hsp3a 0 outn 0 1
-vhsp3 hsp3a hsp3b 0
-rhsp3 hsp3b hsp3c 1e18
-lhsp3 hsp3c sump3 1e12
-ehsn3 hsn3a 0 outp 0 1
-vhsn3 hsn3a hsn3b 0
-rhsn3 hsn3b hsn3c 1e18
-lhsn3 hsn3c sumn3 1e12
-ehop3 hop3 0 outp 0 0.5
-ehon3 ho3a hop3 outn 0 0.5
-vho3 ho3a ho3b 0
-rho3 ho3b ho3c 1e18
-lho3 ho3c xa3.cmo 1e12
-ehfp3 hfp3 0 xa3.g6p 0 0.5
-ehfn3 hf3a hfp3 xa3.g6n 0 0.5
-vhf3 hf3a hf3b 0
-rhf3 hf3b hf3c 1e18
-lhf3 hf3c xa3.cm1 1e12
+* A3 holds
+xhsp3 sump3 outn outn hold
+xhsn3 sumn3 outp outp hold
+xho3 xa3.cmo outp outn hold
+xhf3 xa3.cm1 xa3.g6p xa3.g6n hold
 
 * sampled charges, differential, in 0.25 pF units times volts
 * The weights are the networks' capacitors in units, and benches/noise.py refuses a run
@@ -117,7 +75,6 @@ xchkh chkh 0 vss rhigh w=0.5u l=12.2u
 xchkhc chkh 0 cap_cmim w=12.8u l=12.8u
 
 .control
-set cmok = 1
 save v(vdd) v(sump1) v(sumn1) v(v1p) v(v1n) v(xa1.cmo) v(xa1.cm1) v(xa1.g6p) v(xa1.g6n) v(sump2) v(sumn2) v(v2p) v(v2n) v(xa2.cmo) v(xa2.cm1) v(xa2.g6p) v(xa2.g6n) v(sump3) v(sumn3) v(outp) v(outn) v(xa3.cmo) v(xa3.cm1) v(xa3.g6p) v(xa3.g6n)
 
 * One clocked lead-in serves both phases, as in opamp_loop. The holds are read 0.2 us
@@ -129,6 +86,7 @@ save v(vdd) v(sump1) v(sumn1) v(v1p) v(v1n) v(xa1.cmo) v(xa1.cm1) v(xa1.g6p) v(x
 option reltol=1e-4
 tran 0.5n 8.45u 0 10n
 option reltol=1e-3
+write lead.raw v(sump1) v(sumn1) v(xa1.cmo) v(xa1.cm1) v(sump2) v(sumn2) v(xa2.cmo) v(xa2.cm1) v(sump3) v(sumn3) v(xa3.cmo) v(xa3.cm1)
 let last = length(time) - 1
 let high = v(vdd)[$&last]
 set high = "$&high"
@@ -175,10 +133,10 @@ foreach n 1 2
 end
 
 foreach k 1 2 3
-  alter rhsp{$k} resistance = 1m
-  alter rhsn{$k} resistance = 1m
-  alter rho{$k} resistance = 1m
-  alter rhf{$k} resistance = 1m
+  alter r.xhsp{$k}.rhold resistance = 1m
+  alter r.xhsn{$k}.rhold resistance = 1m
+  alter r.xho{$k}.rhold resistance = 1m
+  alter r.xhf{$k}.rhold resistance = 1m
 end
 alter vch1 dc = $high
 alter vch2 dc = 0
@@ -186,42 +144,44 @@ alter vch2 dc = 0
 foreach n 1 2
   if $n eq 1
     set tag = phi1
+    set case = p1c1
     set probes = ( q1 q2 q3 vo q1q2 q1q3 q2q3 q1vo q2vo q3vo )
     alter vph1 dc = $high
     alter vph1d dc = $high
     alter vph2 dc = 0
     alter vph2d dc = 0
-    alter vhsp1 dc = $hsp1_1
-    alter vhsn1 dc = $hsn1_1
-    alter vho1 dc = $ho1_1
-    alter vhf1 dc = $hf1_1
-    alter vhsp2 dc = $hsp1_2
-    alter vhsn2 dc = $hsn1_2
-    alter vho2 dc = $ho1_2
-    alter vhf2 dc = $hf1_2
-    alter vhsp3 dc = $hsp1_3
-    alter vhsn3 dc = $hsn1_3
-    alter vho3 dc = $ho1_3
-    alter vhf3 dc = $hf1_3
+    alter v.xhsp1.vhold dc = $hsp1_1
+    alter v.xhsn1.vhold dc = $hsn1_1
+    alter v.xho1.vhold dc = $ho1_1
+    alter v.xhf1.vhold dc = $hf1_1
+    alter v.xhsp2.vhold dc = $hsp1_2
+    alter v.xhsn2.vhold dc = $hsn1_2
+    alter v.xho2.vhold dc = $ho1_2
+    alter v.xhf2.vhold dc = $hf1_2
+    alter v.xhsp3.vhold dc = $hsp1_3
+    alter v.xhsn3.vhold dc = $hsn1_3
+    alter v.xho3.vhold dc = $ho1_3
+    alter v.xhf3.vhold dc = $hf1_3
   else
     set tag = phi2
+    set case = p2c1
     set probes = ( q1 q2 q3 q1q2 q1q3 q2q3 )
     alter vph1 dc = 0
     alter vph1d dc = 0
     alter vph2 dc = $high
     alter vph2d dc = $high
-    alter vhsp1 dc = $hsp2_1
-    alter vhsn1 dc = $hsn2_1
-    alter vho1 dc = $ho2_1
-    alter vhf1 dc = $hf2_1
-    alter vhsp2 dc = $hsp2_2
-    alter vhsn2 dc = $hsn2_2
-    alter vho2 dc = $ho2_2
-    alter vhf2 dc = $hf2_2
-    alter vhsp3 dc = $hsp2_3
-    alter vhsn3 dc = $hsn2_3
-    alter vho3 dc = $ho2_3
-    alter vhf3 dc = $hf2_3
+    alter v.xhsp1.vhold dc = $hsp2_1
+    alter v.xhsn1.vhold dc = $hsn2_1
+    alter v.xho1.vhold dc = $ho2_1
+    alter v.xhf1.vhold dc = $hf2_1
+    alter v.xhsp2.vhold dc = $hsp2_2
+    alter v.xhsn2.vhold dc = $hsn2_2
+    alter v.xho2.vhold dc = $ho2_2
+    alter v.xhf2.vhold dc = $hf2_2
+    alter v.xhsp3.vhold dc = $hsp2_3
+    alter v.xhsn3.vhold dc = $hsn2_3
+    alter v.xho3.vhold dc = $ho2_3
+    alter v.xhf3.vhold dc = $hf2_3
   end
 
   * The probes' expressions send every direct Newton attempt on the held operating point
@@ -229,56 +189,32 @@ foreach n 1 2
   * Going straight to gmin stepping gives the same point.
   option noopiter
 
-  * held operating point, both common modes of every op-amp within 5 mV of vcm
+  * held operating point, checked by benches/noise.py before it prints a figure
   save all
   op
-  let incm = 1000*((v(sump1) + v(sumn1))/2 - v(vcm))
-  let outcm = 1000*((v(v1p) + v(v1n))/2 - v(vcm))
-  echo noise_{$tag}_a1_incm_mv = $&incm
-  echo noise_{$tag}_a1_outcm_mv = $&outcm
-  if abs(incm) > 5 or abs(outcm) > 5
-    echo a1 in the frozen {$tag} phase is off its common mode by more than 5 mV
-    set cmok = 0
-  end
-  let incm = 1000*((v(sump2) + v(sumn2))/2 - v(vcm))
-  let outcm = 1000*((v(v2p) + v(v2n))/2 - v(vcm))
-  echo noise_{$tag}_a2_incm_mv = $&incm
-  echo noise_{$tag}_a2_outcm_mv = $&outcm
-  if abs(incm) > 5 or abs(outcm) > 5
-    echo a2 in the frozen {$tag} phase is off its common mode by more than 5 mV
-    set cmok = 0
-  end
-  let incm = 1000*((v(sump3) + v(sumn3))/2 - v(vcm))
-  let outcm = 1000*((v(outp) + v(outn))/2 - v(vcm))
-  echo noise_{$tag}_a3_incm_mv = $&incm
-  echo noise_{$tag}_a3_outcm_mv = $&outcm
-  if abs(incm) > 5 or abs(outcm) > 5
-    echo a3 in the frozen {$tag} phase is off its common mode by more than 5 mV
-    set cmok = 0
-  end
+  write {$case}_op.raw all
+  show n : vsat > {$case}_devices.txt
   destroy all
 
   * Every listing below is one .noise run split by generator. Plots are destroyed after
   * each run, since ngspice keeps them all and one corner's session grew to 12.5 GB.
-  if $cmok eq 1
 
-    * sampled charges and output, 1 MHz to 10 GHz, and their densities at 1 MHz
-    foreach probe $probes
-      noise v($probe) vsrcp dec 10 1meg 10g 1
-      print all > noise_{$tag}_{$probe}_band.txt
-      destroy all
-      noise v($probe) vsrcp lin 2 1meg 1.01meg 1
-      print all > noise_{$tag}_{$probe}_point.txt
-      destroy all
-    end
-
-    * frozen output in the signal band, as the first estimate read it
-    noise v(outp,outn) vsrcp dec 10 1k 100k 1
-    print all > noise_{$tag}_frozen.txt
+  * sampled charges and output, 1 MHz to 10 GHz, and their densities at 1 MHz
+  foreach probe $probes
+    noise v($probe) vsrcp dec 10 1meg 10g 1
+    print all > noise_{$tag}_{$probe}_band.txt
+    destroy all
+    noise v($probe) vsrcp lin 2 1meg 1.01meg 1
+    print all > noise_{$tag}_{$probe}_point.txt
     destroy all
   end
 
-  if $cmok eq 1 and $n eq 1
+  * frozen output in the signal band, as the first estimate read it
+  noise v(outp,outn) vsrcp dec 10 1k 100k 1
+  print all > noise_{$tag}_frozen.txt
+  destroy all
+
+  if $n eq 1
 
     * gate leakage of the isolated summing nodes
     foreach probe qs1 qs2 qs3
@@ -301,10 +237,6 @@ foreach n 1 2
       destroy all
     end
   end
-end
-
-if $cmok eq 0
-  echo no noise runs, a common-mode check failed
 end
 .endc
 .end

@@ -3,25 +3,41 @@ import os
 import sys
 
 sys.path.insert(0, os.path.dirname(os.path.dirname(os.path.abspath(__file__))))
-from rampf import loop  # noqa: E402
+from rampf import holds, loop  # noqa: E402
 
 STATES = {"p1c1": "phi1_chop1", "p2c1": "phi2_chop1", "p1c2": "phi1_chop2", "p2c2": "phi2_chop2"}
 # the deck runs the replica servo in these states only
 SERVO_STATES = ("p1c1", "p2c1")
+# sample instants, counted back from the end of the lead-in
+BEFORE_END = {"p1c1": 0.75e-6, "p2c1": 0.5e-6, "p1c2": 0.25e-6, "p2c2": 0.0}
+AMPLIFIERS = [holds.OpAmp(f"a{amp}", f"xa{amp}", (f"sump{amp}", f"sumn{amp}"), (f"ap{amp}", f"an{amp}"))
+              for amp in (1, 2, 3)]
 
 
 def main(folder):
+    # a case whose hold or frozen state is wrong gives no figures for any of its op-amps
+    faithful = []
+    for tag, state in STATES.items():
+        case = holds.Case(tag, BEFORE_END[tag])
+        try:
+            held, worst = holds.check(folder, case, AMPLIFIERS)
+        except holds.HoldError as error:
+            print(f"{state}: no figures, {error}")
+            continue
+        faithful.append(tag)
+        print(f"{state}_hold_error_mv = {worst * 1e3:.4f}")
+        for line in holds.record(folder, case, state, AMPLIFIERS, held, os.path.join(folder, "cells.spice")):
+            print(line)
+
     cases = {}
     for amp in (1, 2, 3):
-        for tag, state in STATES.items():
-            name = f"a{amp}_{state}"
+        for tag in faithful:
+            name = f"a{amp}_{STATES[tag]}"
             try:
                 cases[name] = loop.analyse_case(folder, amp, tag, servo=tag in SERVO_STATES)
             except loop.LoopError as error:
                 print(f"{name}: no figures, {error}")
     for name, figures in cases.items():
-        print(f"{name}_incm_mv = {figures['incm_mv']:.3f}")
-        print(f"{name}_outcm_mv = {figures['outcm_mv']:.3f}")
         print(f"{name}_gate_v = {figures['gate_v']:.4f}")
         print(f"{name}_dc_gain_db = {figures['dc_gain_db']:.2f}")
         print(f"{name}_gbw_mhz = {figures['gbw_mhz']:.2f}")

@@ -33,25 +33,11 @@ ictlf 0 cm1 dc 0 ac 0
 isrx 0 rx dc 0 ac 0
 isvr 0 vrep dc 0 ac 0
 
-* holds: battery, switch resistor (1e18 ohm in the transient), 1e12 H
-ehsp hspa 0 an 0 1
-vhsp hspa hspb 0
-rhsp hspb hspc 1e18
-lhsp hspc sump 1e12
-ehsn hsna 0 ap 0 1
-vhsn hsna hsnb 0
-rhsn hsnb hsnc 1e18
-lhsn hsnc sumn 1e12
-ehop hop 0 ap 0 0.5
-ehon hoa hop an 0 0.5
-vho hoa hob 0
-rho hob hoc 1e18
-lho hoc cmo 1e12
-ehfp hfp 0 g6p 0 0.5
-ehfn hfa hfp g6n 0 0.5
-vhf hfa hfb 0
-rhf hfb hfc 1e18
-lhf hfc cm1 1e12
+* holds
+xhsp sump an an hold
+xhsn sumn ap ap hold
+xho cmo ap an hold
+xhf cm1 g6p g6n hold
 .ends
 
 * A1, its output ap1 an1 is broken from the network at bp1 bn1
@@ -88,6 +74,7 @@ save v(vdd) v(sump1) v(sumn1) v(ap1) v(an1) v(xa1.cmo) v(xa1.cm1) v(xa1.g6p) v(x
 option reltol=1e-4
 tran 0.5n 8.95u 0 10n
 option reltol=1e-3
+write lead.raw v(sump1) v(sumn1) v(xa1.cmo) v(xa1.cm1) v(sump2) v(sumn2) v(xa2.cmo) v(xa2.cm1) v(sump3) v(sumn3) v(xa3.cmo) v(xa3.cm1)
 set lead = $curplot
 
 foreach n 1 2 3 4
@@ -132,14 +119,14 @@ foreach n 1 2 3 4
     let hsn = op - sn
     let ho = (op + on)/2 - cmo
     let hf = (g6p + g6n)/2 - cm1
-    alter v.xl{$k}.vhsp dc = $&hsp
-    alter v.xl{$k}.vhsn dc = $&hsn
-    alter v.xl{$k}.vho dc = $&ho
-    alter v.xl{$k}.vhf dc = $&hf
-    alter r.xl{$k}.rhsp resistance = 1m
-    alter r.xl{$k}.rhsn resistance = 1m
-    alter r.xl{$k}.rho resistance = 1m
-    alter r.xl{$k}.rhf resistance = 1m
+    alter v.xl{$k}.xhsp.vhold dc = $&hsp
+    alter v.xl{$k}.xhsn.vhold dc = $&hsn
+    alter v.xl{$k}.xho.vhold dc = $&ho
+    alter v.xl{$k}.xhf.vhold dc = $&hf
+    alter r.xl{$k}.xhsp.rhold resistance = 1m
+    alter r.xl{$k}.xhsn.rhold resistance = 1m
+    alter r.xl{$k}.xho.rhold resistance = 1m
+    alter r.xl{$k}.xhf.rhold resistance = 1m
   end
 
   * frozen levels of the case
@@ -165,6 +152,7 @@ foreach n 1 2 3 4
   save all
   op
   write {$tag}_op.raw all
+  show n : vsat > {$tag}_devices.txt
   foreach k 1 2 3
     * differential loop, series voltage then shunt current at the break
     alter v.xl{$k}.vinjp acmag = 0.5

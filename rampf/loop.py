@@ -1,4 +1,4 @@
-"""Loop gain, margins and common-mode checks from the op-amp loop bench."""
+"""Loop gain and margins from the op-amp loop bench."""
 import pathlib
 
 import numpy as np
@@ -168,17 +168,6 @@ def worst(values, pick=min):
 
 # one case of the bench
 
-def common_mode_check(op, amp, limit=5e-3):
-    """Input and output common modes of op-amp amp against vcm, in volts; fails beyond limit."""
-    vcm = op["v(vcm)"]
-    incm = (op[f"v(sump{amp})"] + op[f"v(sumn{amp})"]) / 2 - vcm
-    outcm = (op[f"v(ap{amp})"] + op[f"v(an{amp})"]) / 2 - vcm
-    if abs(incm) > limit or abs(outcm) > limit:
-        raise LoopError(f"a{amp}: input common mode {incm * 1e3:+.2f} mV, output {outcm * 1e3:+.2f} mV "
-                        f"from vcm, beyond {limit * 1e3:.0f} mV")
-    return incm, outcm
-
-
 def loop_gain(folder, amp, tag):
     """Frequency, differential loop gain and open-loop gain of op-amp amp in the frozen state tag."""
     stem = pathlib.Path(folder) / f"a{amp}_{tag}"
@@ -201,10 +190,7 @@ def analyse_case(folder, amp, tag, servo=True):
     """Figures of op-amp amp in the frozen state tag from the bench's raw files."""
     folder = pathlib.Path(folder)
     stem = folder / f"a{amp}_{tag}"
-    nodes = [f"v(sump{amp})", f"v(sumn{amp})", f"v(ap{amp})", f"v(an{amp})", "v(vcm)",
-             f"v(xa{amp}.g6p)", f"v(xa{amp}.g6n)"]
-    op = read_op(folder / f"{tag}_op.raw", nodes)
-    incm, outcm = common_mode_check(op, amp)
+    op = read_op(folder / f"{tag}_op.raw", [f"v(xa{amp}.g6p)", f"v(xa{amp}.g6n)"])
 
     frequency, differential, gain = loop_gain(folder, amp, tag)
     crossover, phase_margin = margin(frequency, differential, LEAKAGE_CORNER)
@@ -214,8 +200,6 @@ def analyse_case(folder, amp, tag, servo=True):
         "gbw_mhz": unity_gain_frequency(frequency, gain) / 1e6,
         "pm_deg": phase_margin,
         "crossover_mhz": crossover / 1e6,
-        "incm_mv": incm * 1e3,
-        "outcm_mv": outcm * 1e3,
         "gate_v": (op[f"v(xa{amp}.g6p)"] + op[f"v(xa{amp}.g6n)"]) / 2,
     }
     loops = [("cmo", (f"v(bp{amp})", f"v(bn{amp})"), f"v(xa{amp}.cmo)"),

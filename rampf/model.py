@@ -12,7 +12,7 @@ from dataclasses import dataclass
 
 import numpy as np
 
-from rampf import charge, loop, measure, network, transfer
+from rampf import charge, holds, loop, measure, network, transfer
 
 ROOT = pathlib.Path(__file__).resolve().parent.parent
 SOURCES = [ROOT / "model/rampf_model_bench.sv", ROOT / "model/rampf_model.sv", ROOT / "rtl/rampf_sequencer.sv"]
@@ -91,6 +91,8 @@ def write_parameters(path, values):
 # op-amp figures from the frozen-phase run
 
 OP_FILES = {"offset1": "chop1_op.raw", "offset2": "chop2_op.raw"}
+# frozen states of the held operating points, sample instants counted back from the end of the lead-in
+HELD = (holds.Case("p2c1", 0.0, "chop1"), holds.Case("p2c2", 0.5e-6, "chop2"))
 
 
 def _op_names(amp):
@@ -109,11 +111,10 @@ def read_amplifiers(folder):
     points = {field: loop.read_op(folder / file, names) for field, file in OP_FILES.items()}
     amplifiers = []
     for amp in (1, 2, 3):
-        for field, op in points.items():
-            try:
-                loop.common_mode_check(op, amp)
-            except loop.LoopError as error:
-                raise loop.LoopError(f"{OP_FILES[field]}: {error}") from None
+        held = [holds.OpAmp(f"a{amp}", f"xa{amp}", (f"sump{amp}", f"sumn{amp}"), (f"ap{amp}", f"an{amp}"))]
+        for case in HELD:
+            op, _ = holds.check(folder, case, held)
+            print("\n".join(holds.record(folder, case, f"phi2_{case.stem}", held, op, folder / "cells.spice")))
         frequency, ac = loop.read_ac(folder / f"a{amp}_ac.raw", _op_names(amp)[:4])
         gain = (ac[f"v(ap{amp})"] - ac[f"v(an{amp})"]) / (ac[f"v(sump{amp})"] - ac[f"v(sumn{amp})"])
         if abs(np.angle(gain[0], deg=True)) > 10:

@@ -126,16 +126,6 @@ def test_worst_in_both_orders():
         loop.worst({"a1": 61.0, "a2": float("nan")})
 
 
-def test_common_mode_check():
-    op = {"v(vcm)": 0.4, "v(sump2)": 0.403, "v(sumn2)": 0.405, "v(ap2)": 0.396, "v(an2)": 0.398}
-    incm, outcm = loop.common_mode_check(op, 2)
-    assert incm == pytest.approx(4e-3) and outcm == pytest.approx(-3e-3)
-    with pytest.raises(loop.LoopError):
-        loop.common_mode_check(dict(op, **{"v(sumn2)": 0.409}), 2)
-    with pytest.raises(loop.LoopError):
-        loop.common_mode_check(dict(op, **{"v(ap2)": 0.390, "v(an2)": 0.392}), 2)
-
-
 # loop gain of one case
 
 def injection_runs(frequency, t0, r, gain, swap_all=False, swap_load=False, spacing=1.0):

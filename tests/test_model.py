@@ -315,8 +315,12 @@ def test_parameters_refuse_a_value_that_is_not_finite(tmp_path):
 
 # op-amp figures from raw files
 
-def test_amplifiers_read_known_values():
+def test_amplifiers_read_known_values(capsys):
     found = model.read_amplifiers(RAW)
+    printed = capsys.readouterr().out.splitlines()
+    assert "a1_phi2_chop1_tail_margin_mv = -62.3" in printed
+    assert "a1_phi2_chop2_tail_cascode_margin_mv = 196.0" in printed
+    assert "a3_phi2_chop2_incm_mv = 0.000" in printed
     for amp, (got, known) in enumerate(zip(found, KNOWN), start=1):
         # A0 is read at 10 Hz, where the pole of the smallest GBW takes 1e-6 off
         assert got.a0 == pytest.approx(known.a0, rel=2e-6), amp
@@ -343,12 +347,21 @@ def garble_values(data):
     ("a2_ac.raw", lambda d: d[:len(d) // 2], "unreadable raw file|points"),
     ("chop1_op.raw", lambda d: d[:-5], "unreadable raw file|not one finite value"),
     ("a3_ac.raw", lambda d: d.replace(b"No. Points", b"No. Pxxxxx"), "unreadable raw file"),
-    ("chop2_op.raw", garble_values, "unreadable raw file|not one finite value|common mode"),
+    ("chop2_op.raw", garble_values, "unreadable raw file|not one finite value|clocked value|not the levels"),
     ("a1_ac.raw", lambda d: b"", "unreadable raw file|no frequency axis"),
 ], ids=["ac-truncated", "op-truncated", "ac-header-garbled", "op-values-garbled", "empty"])
 def test_amplifiers_refuse_truncated_or_garbled_raw(tmp_path, name, change, message):
     with pytest.raises(loop.LoopError, match=message):
         model.read_amplifiers(copy_raw(tmp_path, name, change))
+
+
+def swap_choppers(data):
+    return data.replace(b"v(chop1)", b"v(chopX)").replace(b"v(chop2)", b"v(chop1)").replace(b"v(chopX)", b"v(chop2)")
+
+
+def test_amplifiers_refuse_a_wrong_frozen_chopper_state(tmp_path):
+    with pytest.raises(loop.LoopError, match="p2c2: chop1 at 1.200 V, chop2 at 0.000 V, not the levels of p2c2"):
+        model.read_amplifiers(copy_raw(tmp_path, "chop2_op.raw", swap_choppers))
 
 
 def test_amplifiers_refuse_a_missing_raw(tmp_path):

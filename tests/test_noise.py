@@ -2,6 +2,7 @@ import importlib.util
 import math
 import os
 import pathlib
+import shutil
 import subprocess
 import sys
 
@@ -12,6 +13,7 @@ from rampf import network, noise, transfer
 
 ROOT = pathlib.Path(__file__).resolve().parents[1]
 SPICE = ROOT / "spice"
+CASES = ROOT / "tests" / "cases"
 KT27 = transfer.BOLTZMANN * 300.15
 
 
@@ -145,8 +147,18 @@ def run_post(folder, temperature="27"):
                           capture_output=True, text=True, timeout=300)
 
 
+def write_held_points(folder):
+    """Faithful held operating points of both phases, with the op-amps' devices and their listings."""
+    for name in ("lead.raw", "p1c1_op.raw", "p2c1_op.raw"):
+        shutil.copy(CASES / "noise_held" / name, folder)
+    shutil.copy(CASES / "model_opamps" / "cells.spice", folder)
+    for case in ("p1c1", "p2c1"):
+        shutil.copy(CASES / "model_opamps" / "chop1_devices.txt", folder / f"{case}_devices.txt")
+
+
 def write_ideal_run(folder, kit_ratio=1.0):
     """A run folder in which each probe holds exactly the kT/C of its switched capacitors."""
+    write_held_points(folder)
     capacitors = network.read_capacitors(SPICE)
     unit = transfer.unit_capacitance()
     groups = {"q1": ("in1", "damp1"), "q2": ("in2", "fb2"), "q3": ("cpl3", "damp3")}
@@ -198,6 +210,29 @@ def test_post_on_ideal_switches_gives_the_ideal_ktc(tmp_path):
     assert values["noise_check_rppd_nyquist"] == pytest.approx(1.0, abs=1e-3)
     assert values["noise_check_rppd_cmim_ff"] == pytest.approx(250.0, rel=1e-3)
     assert values["noise_opamp_uvrms"] == 0.0
+
+
+def test_post_records_the_held_points(tmp_path):
+    write_ideal_run(tmp_path)
+    values = figures(run_post(tmp_path).stdout)
+    assert values["phi1_chop1_hold_error_mv"] == 0.0
+    assert values["a1_phi1_chop1_incm_mv"] == pytest.approx(3.0, abs=1e-9)
+    assert values["a3_phi2_chop1_outcm_mv"] == pytest.approx(4.1, abs=1e-9)
+    assert values["a2_phi2_chop1_tail_cascode_margin_mv"] == pytest.approx(200.8, abs=1e-9)
+
+
+@pytest.mark.parametrize("wrong", ["levels", "missing"])
+def test_post_refuses_a_held_point_that_is_not_faithful(tmp_path, wrong):
+    write_ideal_run(tmp_path)
+    if wrong == "levels":
+        shutil.copy(tmp_path / "p1c1_op.raw", tmp_path / "p2c1_op.raw")
+    else:
+        (tmp_path / "lead.raw").unlink()
+    result = run_post(tmp_path)
+    assert result.returncode != 0
+    assert "noise_uvrms =" not in result.stdout
+    lines = [line for line in result.stdout.splitlines() if line.startswith("noise: ")]
+    assert len(lines) == 1 and ("not the levels of p2c1" in lines[0]) == (wrong == "levels"), result.stdout
 
 
 def test_post_fails_without_a_listing(tmp_path):
