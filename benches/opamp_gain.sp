@@ -5,68 +5,16 @@ opamp_gain: DC gain of A3 in its hold phase (phi1, chop1 frozen), the op-amp's h
 .include spice/rampf_integrator_network.spice
 .include spice/rampf_biquad_network.spice
 .include spice/rampf_summing_wire.spice
+.include benches/frozen_phases.inc
 
 * The held operating point keeps ngspice's default plain iterations ahead of gmin stepping.
 * With noopiter every stepping method failed at the slow corner on the extraction.
-
-* supply, bias and common mode
-vdd vdd 0 {vdd}
-vss vss 0 0
-iref vdd iref 10u
-xbias iref ibias1 ibias2 ibias3 vcm vdd vss rampf_bias
 
 * input at vdd/3 through 1 kOhm per side
 vsrcp srcp 0 {vdd/3}
 vsrcn srcn 0 {vdd/3}
 rsrcp srcp inp 1k
 rsrcn srcn inn 1k
-
-* phases: reset until trst, nper clocked periods, then frozen with phi1 and chop1 high
-.param trst=1u tper=500n nper=14 nchop=7
-.param tfreeze={trst+nper*tper}
-vph1 ph1 0 dc {vdd} pulse({vdd} 0 {trst+230n} 1n 1n 268n {tper} {nper})
-vph1d ph1d 0 dc {vdd} pulse({vdd} 0 {trst+235n} 1n 1n 263n {tper} {nper})
-vph2 ph2 0 dc 0 pulse(0 {vdd} {trst+245n} 1n 1n 229n {tper} {nper})
-vph2d ph2d 0 dc 0 pulse(0 {vdd} {trst+245n} 1n 1n 234n {tper} {nper})
-vch1 ch1 0 dc {vdd} pulse({vdd} 0 {trst+489n} 1n 1n 499n {2*tper} {nchop})
-vch2 ch2 0 dc 0 pulse(0 {vdd} {trst+487n} 1n 1n 503n {2*tper} {nchop})
-vini ini 0 dc 0 pwl(0 {vdd} {trst} {vdd} {trst+1n} 0)
-
-* complements
-bph1b ph1b 0 v={vdd}-v(ph1)
-bph1db ph1db 0 v={vdd}-v(ph1d)
-bph2b ph2b 0 v={vdd}-v(ph2)
-bph2db ph2db 0 v={vdd}-v(ph2d)
-bch1b ch1b 0 v={vdd}-v(ch1)
-bch2b ch2b 0 v={vdd}-v(ch2)
-binib inib 0 v={vdd}-v(ini)
-
-* 100 ohm drive
-rph1 ph1 phi1 100
-rph1b ph1b phi1_b 100
-rph1d ph1d phi1d 100
-rph1db ph1db phi1d_b 100
-rph2 ph2 phi2 100
-rph2b ph2b phi2_b 100
-rph2d ph2d phi2d 100
-rph2db ph2db phi2d_b 100
-rch1 ch1 chop1 100
-rch1b ch1b chop1_b 100
-rch2 ch2 chop2 100
-rch2b ch2b chop2_b 100
-rini ini init 100
-rinib inib init_b 100
-
-* networks, section 1 drives section 2, 2 pF per side after A3
-xnet1 inp inn sump1 sumn1 v1p v1n vcm phi1 phi1_b phi1d phi1d_b phi2 phi2_b phi2d phi2d_b vdd vss
-+ rampf_integrator_network
-xnet2 v1p v1n sump2 sumn2 v2p v2n sump3 sumn3 outp outn vcm phi1 phi1_b phi1d phi1d_b phi2 phi2_b
-+ phi2d phi2d_b vdd vss rampf_biquad_network
-xwire1 sump1 sumn1 vss rampf_summing_wire
-xwire2 sump2 sumn2 vss rampf_summing_wire
-xwire3 sump3 sumn3 vss rampf_summing_wire
-cloadp outp 0 2p
-cloadn outn 0 2p
 
 * op-amps, A3 with a series injection at its output
 xa1 sump1 sumn1 v1p v1n vcm ibias1 phi1 phi1_b phi2 phi2_b chop1 chop1_b chop2 chop2_b init init_b vdd vss
@@ -78,44 +26,33 @@ xa3 sump3 sumn3 ap3 an3 vcm ibias3 phi1 phi1_b phi2 phi2_b chop1 chop1_b chop2 c
 vinjp ap3 outp dc 0 ac 0
 vinjn an3 outn dc 0 ac 0
 
-* Holds for the capacitor-only nodes of every op-amp: a battery set to the clocked difference, a switch
-* resistor (1e18 ohm in the transient, 1 mOhm after it) and 1e12 H, which carries gate leakage with no drop.
-.subckt hold node plus minus
-ehalf m 0 plus 0 0.5
-ehold a m minus 0 0.5
-vhold a b 0
-rhold b c 1e18
-lhold c node 1e12
-.ends hold
-.subckt holdsum node other
-ehold a 0 other 0 1
-vhold a b 0
-rhold b c 1e18
-lhold c node 1e12
-.ends holdsum
-xhsp1 sump1 v1n holdsum
-xhsn1 sumn1 v1p holdsum
+* holds for the capacitor-only nodes of every op-amp
+xhsp1 sump1 v1n v1n hold
+xhsn1 sumn1 v1p v1p hold
 xho1 xa1.cmo v1p v1n hold
 xhf1 xa1.cm1 xa1.g6p xa1.g6n hold
-xhsp2 sump2 v2n holdsum
-xhsn2 sumn2 v2p holdsum
+xhsp2 sump2 v2n v2n hold
+xhsn2 sumn2 v2p v2p hold
 xho2 xa2.cmo v2p v2n hold
 xhf2 xa2.cm1 xa2.g6p xa2.g6n hold
-xhsp3 sump3 an3 holdsum
-xhsn3 sumn3 ap3 holdsum
+xhsp3 sump3 an3 an3 hold
+xhsn3 sumn3 ap3 ap3 hold
 xho3 xa3.cmo ap3 an3 hold
 xhf3 xa3.cm1 xa3.g6p xa3.g6n hold
 
 .control
 set wr_singlescale
-save v(sump1) v(sumn1) v(v1p) v(v1n) v(xa1.cmo) v(xa1.cm1) v(xa1.g6p) v(xa1.g6n) v(sump2) v(sumn2) v(v2p) v(v2n) v(xa2.cmo) v(xa2.cm1) v(xa2.g6p) v(xa2.g6n) v(sump3) v(sumn3) v(ap3) v(an3) v(xa3.cmo) v(xa3.cm1) v(xa3.g6p) v(xa3.g6n) v(vcm)
+save v(vdd) v(sump1) v(sumn1) v(v1p) v(v1n) v(xa1.cmo) v(xa1.cm1) v(xa1.g6p) v(xa1.g6n) v(sump2) v(sumn2) v(v2p) v(v2n) v(xa2.cmo) v(xa2.cm1) v(xa2.g6p) v(xa2.g6n) v(sump3) v(sumn3) v(ap3) v(an3) v(xa3.cmo) v(xa3.cm1) v(xa3.g6p) v(xa3.g6n) v(vcm)
 
-* The holds are sampled 0.2 us into the frozen phi1, where a clocked phase would end.
-* At reltol 1e-3 the first step fails at the slow corner, so the transient runs at 1e-4.
+* The holds are sampled 0.2 us into phi1 with chop1, where a clocked phase would end,
+* which is the end of the lead-in. At reltol 1e-3 the first step fails at the slow corner,
+* so the transient runs at 1e-4.
 option reltol=1e-4
 tran 0.5n 8.2u 0 2n
 option reltol=1e-3
+write lead.raw v(sump1) v(sumn1) v(xa1.cmo) v(xa1.cm1) v(sump2) v(sumn2) v(xa2.cmo) v(xa2.cm1) v(sump3) v(sumn3) v(xa3.cmo) v(xa3.cm1)
 let last = length(time) - 1
+let high = v(vdd)[$&last]
 
 * battery of each hold: the frozen difference to the node's other side
 let hsp1 = v(v1n)[$&last] - v(sump1)[$&last]
@@ -142,34 +79,30 @@ alter v.xhsp3.vhold dc = $&hsp3
 alter v.xhsn3.vhold dc = $&hsn3
 alter v.xho3.vhold dc = $&ho3
 alter v.xhf3.vhold dc = $&hf3
-alter r.xhsp1.rhold resistance = 1m
-alter r.xhsn1.rhold resistance = 1m
-alter r.xho1.rhold resistance = 1m
-alter r.xhf1.rhold resistance = 1m
-alter r.xhsp2.rhold resistance = 1m
-alter r.xhsn2.rhold resistance = 1m
-alter r.xho2.rhold resistance = 1m
-alter r.xhf2.rhold resistance = 1m
-alter r.xhsp3.rhold resistance = 1m
-alter r.xhsn3.rhold resistance = 1m
-alter r.xho3.rhold resistance = 1m
-alter r.xhf3.rhold resistance = 1m
-
-op
-let incm = ((v(sump3) + v(sumn3))/2 - v(vcm)) * 1000
-let outcm = ((v(ap3) + v(an3))/2 - v(vcm)) * 1000
-echo "a3_phi1_chop1_incm_mv = $&incm"
-echo "a3_phi1_chop1_outcm_mv = $&outcm"
-if abs(incm) gt 5 or abs(outcm) gt 5
-  echo "a3 phi1 chop1: a common mode is more than 5 mV from vcm, no gain printed"
-else
-  alter vinjp acmag = 0.5
-  alter vinjn acmag = -0.5
-  ac dec 5 10 100
-  let gain = (v(ap3) - v(an3)) / (v(sump3) - v(sumn3))
-  let gain_db = db(gain)
-  let dc_gain_db = gain_db[0]
-  echo "dc_gain_db = $&dc_gain_db"
+foreach k 1 2 3
+  alter r.xhsp{$k}.rhold resistance = 1m
+  alter r.xhsn{$k}.rhold resistance = 1m
+  alter r.xho{$k}.rhold resistance = 1m
+  alter r.xhf{$k}.rhold resistance = 1m
 end
+
+* frozen levels of phi1 with chop1
+alter vph1 dc = $&high
+alter vph1d dc = $&high
+alter vph2 dc = 0
+alter vph2d dc = 0
+alter vch1 dc = $&high
+alter vch2 dc = 0
+
+* held operating point, which benches/opamp_gain.py checks before it prints the gain
+save all
+op
+write p1c1_op.raw all
+show n : vsat > p1c1_devices.txt
+
+alter vinjp acmag = 0.5
+alter vinjn acmag = -0.5
+ac dec 10 10 100
+write a3_p1c1_ac.raw v(ap3) v(an3) v(sump3) v(sumn3)
 .endc
 .end
