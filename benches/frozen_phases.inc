@@ -5,16 +5,28 @@ iref vdd iref 10u
 xbias iref ibias1 ibias2 ibias3 vcm vdd vss rampf_bias
 
 * phases: reset until trst, then clocked
-* each dc value is the level a phase is frozen at, which op, ac and .noise see,
-* and is set for each frozen case by the deck's control section
-.param trst=1u tper=500n
-vph1 ph1 0 dc 0 pulse({vdd} 0 {trst+230n} 1n 1n 268n {tper})
-vph1d ph1d 0 dc 0 pulse({vdd} 0 {trst+235n} 1n 1n 263n {tper})
-vph2 ph2 0 dc 0 pulse(0 {vdd} {trst+245n} 1n 1n 229n {tper})
-vph2d ph2d 0 dc 0 pulse(0 {vdd} {trst+245n} 1n 1n 234n {tper})
-vch1 ch1 0 dc 0 pulse({vdd} 0 {trst+489n} 1n 1n 499n {2*tper})
-vch2 ch2 0 dc 0 pulse(0 {vdd} {trst+487n} 1n 1n 503n {2*tper})
+* Each dc value is the level a phase is frozen at, which op, ac and .noise see, and is set
+* for each frozen case by the deck's control section. The clocks run on through a transient
+* unless a deck sets nper and nchop, the clocked periods of the phases and the chopper.
+* With freeze=1 as well, phi1 falls and phi2 rises for good where the next period would
+* begin, and flip=1 turns the chopper over there.
+.param trst=1u tper=500n nper=1e9 nchop=1e9 freeze=0 flip=0
+.param tfreeze={trst+nper*tper}
+vph1 ph1c 0 dc 0 pulse({vdd} 0 {trst+230n} 1n 1n 268n {tper} {nper})
+vph1d ph1dc 0 dc 0 pulse({vdd} 0 {trst+235n} 1n 1n 263n {tper} {nper})
+vph2 ph2c 0 dc 0 pulse(0 {vdd} {trst+245n} 1n 1n 229n {tper} {nper})
+vph2d ph2dc 0 dc 0 pulse(0 {vdd} {trst+245n} 1n 1n 234n {tper} {nper})
+vch1 ch1c 0 dc 0 pulse({vdd} 0 {trst+489n} 1n 1n 499n {2*tper} {nchop})
+vch2 ch2c 0 dc 0 pulse(0 {vdd} {trst+487n} 1n 1n 503n {2*tper} {nchop})
 vini ini 0 dc 0 pwl(0 {vdd} {trst} {vdd} {trst+1n} 0)
+
+* freeze steps, in series with the clocks
+vph1f ph1 ph1c dc 0 pulse(0 {-freeze*vdd} {tfreeze+230n} 1n 1n 10 20)
+vph1df ph1d ph1dc dc 0 pulse(0 {-freeze*vdd} {tfreeze+235n} 1n 1n 10 20)
+vph2f ph2 ph2c dc 0 pulse(0 {freeze*vdd} {tfreeze+245n} 1n 1n 10 20)
+vph2df ph2d ph2dc dc 0 pulse(0 {freeze*vdd} {tfreeze+245n} 1n 1n 10 20)
+vch1f ch1 ch1c dc 0 pulse(0 {-flip*vdd} {tfreeze-11n} 1n 1n 10 20)
+vch2f ch2 ch2c dc 0 pulse(0 {flip*vdd} {tfreeze-13n} 1n 1n 10 20)
 
 * complements
 bph1b ph1b 0 v={vdd}-v(ph1)
