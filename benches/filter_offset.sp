@@ -6,26 +6,12 @@ filter_offset: differential output offset of the whole filter with zero input
 .include spice/rampf_biquad.spice
 .include spice/rampf_filter.spice
 
-* supply ramp, reset held for 1 us
-vsup vdd 0 pwl(0 0 0.5u {vdd})
-vss vss 0 0
-
 * A failed Newton step leaves every node at nan, so one failure ends the run on 'timestep
 * too small'. At 5e-4 four of 30 runs of the first build stopped so, at 1e-4 none.
 * KLU takes 6% less CPU time than the default solver here, with the same offset to 0.1 uV.
 .option reltol=1e-4 klu
 
-* Reset and clock come from Norton sources, a current into 100 ohm, which is the same
-* 100 ohm drive. With voltage sources in series with 100 ohm, runs at the slow and fast
-* corners stopped on 'timestep too small' at the reset or clock node a few ns after an edge.
-irst 0 rst_n pwl(0 0 1u 0 1.001u {vdd/100})
-rrst rst_n 0 100
-
-* 2 MHz clock, 1 ns edges
-iclk 0 clk pulse(0 {vdd/100} 0 1n 1n 249n 500n)
-rclk clk 0 100
-
-iref vdd iref 10u
+.include benches/filter_frame.inc
 
 * both inputs at vdd/3 through 1 kOhm
 vin src 0 {vdd/3}

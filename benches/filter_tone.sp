@@ -9,27 +9,12 @@ filter_tone: 0.5 Vpp differential tone at 100 kHz, then at 20 kHz, into the whol
 .param amp=0.125
 .param tswitch=25u
 
-* supply ramp, reset held for 1 us
-vsup vdd 0 pwl(0 0 0.5u {vdd})
-vss vss 0 0
-
 * Whole-filter runs stop on 'timestep too small' a few ns after a clock edge at 1e-3 and at 5e-4
 * (42.5 us at tt, 64.5 us at fast), and none has stopped at 1e-4. KLU takes 6% less CPU time
 * than the default solver and gives the same gain and THD.
 .option reltol=1e-4 klu
 
-* Reset and clock come from Norton sources, a current into 100 ohm, which is the same
-* 100 ohm drive. With voltage sources in series with 100 ohm, runs at the slow and fast
-* corners stopped on 'timestep too small' at the reset or clock node a few ns after an edge.
-irst 0 rst_n pwl(0 0 1u 0 1.001u {vdd/100})
-rrst rst_n 0 100
-
-* 2 MHz clock, 1 ns edges
-iclk 0 clk pulse(0 {vdd/100} 0 1n 1n 249n 500n)
-rclk clk 0 100
-
-* reference current from the supply
-iref vdd iref 10u
+.include benches/filter_frame.inc
 
 * tone at vdd/3 through 1 kOhm per side, 100 kHz from t = 0, then 20 kHz from a zero crossing at tswitch
 bsrcp srcp 0 v = {vdd/3} + {amp} * (time < {tswitch} ? sin(2 * pi * 1e5 * time) : sin(2 * pi * 2e4 * (time - {tswitch})))
