@@ -105,6 +105,8 @@ def read_amplifiers(folder):
     folder holds the frozen-phase run: chop1_op.raw and chop2_op.raw (held operating
     points) and aK_ac.raw (output and input of op-amp K with a series injection at its
     output). A0 is taken at the lowest frequency and GBW where the gain falls through 1.
+    Each held point must pass the hold and frozen-level checks against the lead-in (lead.raw),
+    and its common modes and saturation margins are printed for the record.
     """
     folder = pathlib.Path(folder)
     names = sorted({name for amp in (1, 2, 3) for name in _op_names(amp)})
