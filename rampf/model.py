@@ -137,19 +137,40 @@ FAILURE = re.compile(r"^\s*((Error|ERROR|Fatal|FATAL)\b|error:)|simulation\(s\) 
                      re.IGNORECASE | re.MULTILINE)
 
 
+def subcircuits(path):
+    """Names of the subcircuits that a SPICE file defines, in lower case."""
+    try:
+        text = pathlib.Path(path).read_text(errors="replace")
+    except OSError as error:
+        raise ModelError(f"cannot read {path}: {error.strerror}") from None
+    return {name.lower() for name in re.findall(r"(?im)^\s*\.subckt\s+(\S+)", text)}
+
+
 def deck_text(deck, header, netlist, root=ROOT, tran_stop=None):
     """A project deck made ready for a command bench's folder.
 
     The title stays first, the corner's header and the cells follow it, and every
-    .include of the project's own files gets a whole path. tran_stop, if given,
-    replaces the stop time of the deck's one tran line.
+    .include of the project's own files gets a whole path. An include whose file
+    defines a cell that the netlist already holds is left out, as signoff does with
+    a deck's own copies, because ngspice keeps the first of two definitions. tran_stop,
+    if given, replaces the stop time of the deck's one tran line.
     """
     lines = pathlib.Path(deck).read_text().splitlines()
+    cells = subcircuits(netlist)
     body = []
     for line in lines[1:]:
-        match = re.match(r"(?i)^\.include\s+(\S+)\s*$", line)
-        if match and not os.path.isabs(match.group(1)):
-            line = f".include {pathlib.Path(root) / match.group(1)}"
+        match = re.match(r"(?i)^\.inc(?:lude)?\s+(\S+)\s*$", line)
+        if match:
+            path = pathlib.Path(match.group(1))
+            path = path if path.is_absolute() else pathlib.Path(root) / path
+            defined = subcircuits(path)
+            if defined & cells:
+                if defined - cells:
+                    raise ModelError(f"{deck}: {match.group(1)} defines {', '.join(sorted(defined & cells))}, "
+                                     f"which the netlist holds, beside {', '.join(sorted(defined - cells))}")
+                body.append(f"* {match.group(1)} left out, the netlist holds {', '.join(sorted(defined))}")
+                continue
+            line = f".include {path}"
         body.append(line)
     if tran_stop is not None:
         tran = [k for k, line in enumerate(body) if re.match(r"(?i)^\s*\.?tran\s", line)]
