@@ -11,6 +11,7 @@ from rampf import filterrun, loop, measure, model  # noqa: E402
 
 ROOT = model.ROOT
 OPAMP_DECK = ROOT / "benches/model_opamps.sp"
+NETWORK_DECK = ROOT / "benches/model_networks.sp"
 TONE_DECK = ROOT / "benches/filter_tone.sp"
 
 # the first 25 us of filter_tone hold its 100 kHz tone
@@ -79,6 +80,13 @@ def main():
     amplifiers = model.read_amplifiers(folder)
     clock.lap("opamps")
 
+    # networks in frozen switch states, for the effective capacitors
+    deck = folder / "model_networks.sp"
+    deck.write_text(model.deck_text(NETWORK_DECK, header, netlist))
+    model.run_ngspice(deck, folder / "model_networks.log")
+    capacitors = model.read_networks(folder)
+    clock.lap("networks")
+
     # transistor filter, 100 kHz tone
     deck = folder / "filter.sp"
     text = model.deck_text(TONE_DECK, header, netlist, tran_stop=FILTER_STOP)
@@ -92,7 +100,6 @@ def main():
     binary = model.build(folder / "verilator")
     clock.lap("compile")
 
-    capacitors = model.netlist_capacitors(ROOT / "spice")
     ideal_path = folder / "ideal.params"
     measured_path = folder / "measured.params"
     model.write_parameters(ideal_path, model.parameters(capacitors, phase=min(phases)))
@@ -112,6 +119,8 @@ def main():
         print(f"a{amp}_offset_mv = {(amplifier.offset1 + amplifier.offset2) / 2 * 1e3:.4g}")
         print(f"a{amp}_offset_chop1_mv = {amplifier.offset1 * 1e3:.4g}")
         print(f"a{amp}_offset_chop2_mv = {amplifier.offset2 * 1e3:.4g}")
+    for name in model.CAPACITORS:
+        print(f"{name}_units = {capacitors[name]:.5f}")
     print(f"phase1_ns = {phases[0] * 1e9:.2f}")
     print(f"phase2_ns = {phases[1] * 1e9:.2f}")
     print(f"startup_us = {startup * 1e6:.3f}")

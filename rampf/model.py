@@ -130,6 +130,68 @@ def read_amplifiers(folder):
     return amplifiers
 
 
+# capacitors from the frozen-state network run
+
+NETWORK_HZ_SPREAD = 1e-3
+
+
+def network_charge(folder, state, drive):
+    """Differential charge into each summing node per volt of differential drive, in units.
+
+    state_drive.raw holds the ac currents of the summing-node holds (vsKp, vsKn). The p
+    half of every network feeds the n summing node, so a branch from a driven p node
+    gives i(vsKn) - i(vsKp) = j w C. The charge must be that of a capacitor, the same at
+    every frequency of the run.
+    """
+    path = pathlib.Path(folder) / f"{state}_{drive}.raw"
+    names = [f"i(vs{amp}{side})" for amp in (1, 2, 3) for side in "pn"]
+    try:
+        frequency, currents = loop.read_ac(path, names)
+    except loop.LoopError as error:
+        raise ModelError(str(error)) from None
+    charges = {}
+    for amp in (1, 2, 3):
+        difference = currents[f"i(vs{amp}n)"] - currents[f"i(vs{amp}p)"]
+        capacitance = difference.imag / (2 * np.pi * frequency) / transfer.unit_capacitance()
+        charges[amp] = float(capacitance[0])
+        largest = max(np.max(abs(capacitance)), 1e-6)
+        if np.ptp(capacitance) > NETWORK_HZ_SPREAD * largest:
+            raise ModelError(f"{path}: summing node {amp} takes {capacitance.min():.5g} to {capacitance.max():.5g} "
+                             f"units over {frequency[0]:g} to {frequency[-1]:g} Hz, not a capacitance")
+    return charges
+
+
+def read_networks(folder):
+    """Effective capacitors in units and each summing node's own capacitance, from model_networks.sp.
+
+    Integrating capacitors come from phi1, damping and coupling branches from phi2 less
+    the integrating capacitor, sampling branches from phi1d with phi2, and each summing
+    node's capacitance to ground from its whole island in phi2 less the branches on it.
+    fb2 and cpl3 take the opposite output, so their charge is negative.
+    """
+    def charge(state, drive, amp):
+        return network_charge(folder, state, drive)[amp]
+
+    found = {
+        "int1": charge("phi1", "vo1", 1),
+        "int2": charge("phi1", "vo2", 2),
+        "int3": charge("phi1", "vo3", 3),
+        "in1": charge("both", "vin", 1),
+        "in2": charge("both", "vo1", 2),
+        "fb2": -charge("both", "vo3", 2),
+        "cpl3": -charge("phi2", "vo2", 3),
+    }
+    found["damp1"] = charge("phi2", "vo1", 1) - found["int1"]
+    found["damp3"] = charge("phi2", "vo3", 3) - found["int3"]
+    branches = {1: ("int1", "in1", "damp1"), 2: ("int2", "in2", "fb2"), 3: ("int3", "cpl3", "damp3")}
+    for amp, names in branches.items():
+        found[f"sum{amp}"] = charge("phi2", f"vs{amp}", amp) - sum(found[name] for name in names)
+    for name in CAPACITORS:
+        if not found[name] > 0:
+            raise ModelError(f"{folder}: {name} reads {found[name]:.5g} units, where a positive capacitor belongs")
+    return {name: found[name] for name in CAPACITORS}
+
+
 # ngspice
 
 FAILURE = re.compile(r"^\s*((Error|ERROR|Fatal|FATAL)\b|error:)|simulation\(s\) aborted|Timestep too small|"

@@ -83,3 +83,153 @@ def test_deck_text_refuses_a_missing_include(tmp_path):
     (tmp_path / "cells.spice").write_text("")
     with pytest.raises(model.ModelError, match="absent.spice"):
         model.deck_text(deck, tmp_path / "header.spice", tmp_path / "cells.spice", root=tmp_path)
+
+
+# effective capacitors of the networks
+
+# Plain capacitors of the kit's area and perimeter figures and 1 kOhm switches, so the
+# networks hold exactly their netted units and nothing else. ngspice's own switch stays
+# open in ac whatever its control, so the switches are conductances set at the operating point.
+PLAIN_CELLS = """* plain stand-ins for the test
+.subckt cap_cmim plus minus w=1u l=1u
+c1 plus minus {1.5e-3*w*l + 40e-12*2*(w+l)}
+.ends cap_cmim
+.subckt rampf_tgate a b en en_b vdd vss
+b1 a b i=v(a,b)*(v(en,vss) > {vdd/2} ? 1e-3 : 1e-16)
+.ends rampf_tgate
+.subckt rampf_refswitch a b en en_b vdd vss
+b1 a b i=v(a,b)*(v(en,vss) > {vdd/2} ? 1e-3 : 1e-16)
+.ends rampf_refswitch
+"""
+
+
+def network_root(tmp_path, change=None):
+    """A project root with copies of the network and wire netlists, one of them changed."""
+    root = tmp_path / "root"
+    (root / "spice").mkdir(parents=True)
+    for name in ("rampf_integrator_network", "rampf_biquad_network", "rampf_summing_wire"):
+        shutil.copy(ROOT / "spice" / f"{name}.spice", root / "spice")
+    if change:
+        name, old, new = change
+        path = root / "spice" / f"{name}.spice"
+        text = path.read_text()
+        assert old in text
+        path.write_text(text.replace(old, new))
+    return root
+
+
+def run_networks(folder, root, header, netlist):
+    folder.mkdir(parents=True, exist_ok=True)
+    deck = folder / "model_networks.sp"
+    deck.write_text(model.deck_text(bench.NETWORK_DECK, header, netlist, root=root))
+    model.run_ngspice(deck, folder / "model_networks.log")
+    return model.read_networks(folder)
+
+
+@pytest.fixture
+def plain(tmp_path):
+    (tmp_path / "header.spice").write_text(f".param vdd={VDD}\n")
+    (tmp_path / "cells.spice").write_text(PLAIN_CELLS)
+    return tmp_path / "header.spice", tmp_path / "cells.spice"
+
+
+def test_networks_give_their_netted_capacitors(tmp_path, plain):
+    found = run_networks(tmp_path / "run", network_root(tmp_path), *plain)
+    netted = model.netlist_capacitors(ROOT / "spice")
+    for name in model.CAPACITORS:
+        assert found[name] == pytest.approx(netted[name], rel=1e-6), name
+    # unequal values, so a branch read from the wrong drive or state shows
+    assert found["int1"] != pytest.approx(found["int1"] + found["damp1"], rel=1e-3)
+    assert found["sum3"] == pytest.approx(25e-15 / transfer.unit_capacitance(), rel=1e-6)
+
+
+def test_networks_refuse_a_branch_of_the_wrong_sign(tmp_path, plain):
+    # fb2 on A3's output of the same side closes the loop with the wrong sign
+    root = network_root(tmp_path, ("rampf_biquad_network", "xsfop fp out3n", "xsfop fp out3p"))
+    text = (root / "spice" / "rampf_biquad_network.spice").read_text()
+    (root / "spice" / "rampf_biquad_network.spice").write_text(text.replace("xsfon fn out3p", "xsfon fn out3n"))
+    with pytest.raises(model.ModelError, match="fb2 reads -"):
+        run_networks(tmp_path / "run", root, *plain)
+
+
+def test_networks_refuse_a_charge_that_is_no_capacitance(tmp_path, plain):
+    # a leaky path from a summing node, 20 MOhm into 1 pF, turns its charge with frequency
+    root = network_root(tmp_path, ("rampf_summing_wire", "cwn sumn vss 25f", "cwn sumn vss 25f\nrl sumn l 20meg\ncl l vss 1p"))
+    with pytest.raises(model.ModelError, match="not a capacitance"):
+        run_networks(tmp_path / "run", root, *plain)
+
+
+@pytest.mark.parametrize("change", ["missing", "truncated", "garbled"])
+def test_networks_refuse_a_bad_raw_file(tmp_path, plain, change):
+    folder = tmp_path / "run"
+    run_networks(folder, network_root(tmp_path), *plain)
+    path = folder / "phi2_vs2.raw"
+    data = path.read_bytes()
+    if change == "missing":
+        path.unlink()
+    elif change == "truncated":
+        path.write_bytes(data[:len(data) // 2])
+    else:
+        path.write_bytes(data.replace(b"No. Points", b"No. Pxxxxx"))
+    with pytest.raises(model.ModelError, match="phi2_vs2.raw"):
+        model.read_networks(folder)
+
+
+# a plate coupling planted across section 1's input capacitor, on the kit's devices
+
+PLANT_F = 2.3e-15
+KIT = pathlib.Path(os.environ.get("PDK_ROOT", "/absent")) / "ihp-sg13g2" / "libs.tech" / "ngspice"
+
+
+@pytest.fixture
+def kit(tmp_path, monkeypatch):
+    # no kit is a failure here, never a skip
+    models = KIT / "models"
+    assert (models / "cornerMOSlv.lib").is_file(), f"no SG13G2 models under {models}"
+    header = tmp_path / "header.spice"
+    header.write_text(f".lib {models}/cornerMOSlv.lib mos_tt\n.lib {models}/cornerRES.lib res_typ\n"
+                      f".lib {models}/cornerCAP.lib cap_typ\n.temp 27\n.param vdd={VDD}\n")
+    netlist = tmp_path / "cells.spice"
+    netlist.write_text((ROOT / "spice/rampf_tgate.spice").read_text() + (ROOT / "spice/rampf_refswitch.spice").read_text())
+    init = tmp_path / "init"
+    init.mkdir()
+    osdi = "".join(f"osdi {KIT / 'osdi' / name}\n" for name in ("psp103.osdi", "r3_cmc.osdi"))
+    (init / ".spiceinit").write_text("set num_threads=1\nset ng_nomodcheck\n" + osdi)
+    monkeypatch.setenv("SPICE_USERINIT_DIR", str(init))
+    monkeypatch.setenv("OMP_NUM_THREADS", "1")
+    return header, netlist
+
+
+@pytest.fixture(scope="module")
+def binary(tmp_path_factory):
+    return model.build(tmp_path_factory.mktemp("verilator"))
+
+
+def test_plate_coupling_moves_the_capacitor_and_the_gain(tmp_path, kit, binary):
+    clean = run_networks(tmp_path / "clean", ROOT, *kit)
+    root = network_root(tmp_path)
+    path = root / "spice" / "rampf_integrator_network.spice"
+    text = path.read_text()
+    for half in "pn":
+        line = f"xcin1{half}1 x{half} a{half} cap_cmim"
+        assert line in text
+        text = text.replace(line, f"cplant{half} x{half} a{half} 2.3f\n{line}", 1)
+    path.write_text(text)
+    planted = run_networks(tmp_path / "planted", root, *kit)
+
+    # the kit's capacitor sits near its typical value, and the plant adds exactly its own value
+    assert clean["in1"] == pytest.approx(1.5, rel=0.02)
+    assert planted["in1"] - clean["in1"] == pytest.approx(PLANT_F / transfer.unit_capacitance(), rel=0.01)
+    for name in model.CAPACITORS:
+        if name != "in1":
+            assert planted[name] == pytest.approx(clean[name], rel=1e-5), name
+
+    # the gain follows the input capacitor alone, about 0.05 dB
+    gains = []
+    for name, capacitors in (("clean", clean), ("planted", planted)):
+        params = tmp_path / f"{name}.params"
+        model.write_parameters(params, model.parameters(capacitors))
+        gains.append(abs(model.tone_gain(binary, params, tmp_path, 1e5, 0.25, 20, 400)[0]))
+    expected = 20 * math.log10(planted["in1"] / clean["in1"])
+    assert 20 * math.log10(gains[1] / gains[0]) == pytest.approx(expected, rel=0.01)
+    assert expected == pytest.approx(0.05, abs=0.01)
