@@ -20,6 +20,9 @@ KNOWN = [Amplifier(a0=1500, gbw=12e6, offset1=0.8e-3, offset2=-0.5e-3),
 
 FINITE = Amplifier(a0=100.0, gbw=2e6)
 
+# unequal phase lengths, so a model that swaps them differs
+PHASES = (150e-9, 300e-9)
+
 
 @pytest.fixture(scope="module")
 def binary(tmp_path_factory):
@@ -40,8 +43,12 @@ def parameter_file(tmp_path, name, capacitors=None, **settings):
     return path
 
 
-def netted(tmp_path, name, **settings):
-    return parameter_file(tmp_path, name, model.netlist_capacitors(ROOT / "spice"), **settings)
+def netted(tmp_path, name, phases=PHASES, **settings):
+    path = tmp_path / f"{name}.params"
+    values = model.parameters(model.netlist_capacitors(ROOT / "spice"), **settings)
+    values["phase1"], values["phase2"] = phases
+    model.write_parameters(path, values)
+    return path
 
 
 # ideal op-amps against the derived transfer function
@@ -81,11 +88,11 @@ class FiniteGain:
     other nodes where they end, would put exactly offset + F/A0 across the inputs.
     """
 
-    def __init__(self, amplifiers, phase, folder=ROOT / "spice"):
+    def __init__(self, amplifiers, phases=PHASES, folder=ROOT / "spice"):
         self.solution = charge.filter_circuit(folder)
         self.circuit = self.solution.circuit
         self.amplifiers = amplifiers
-        self.phase = phase
+        self.phases = phases
 
     def _groups(self, phase):
         topology = self.solution.phases[phase]
@@ -155,7 +162,8 @@ class FiniteGain:
                         and plus[c] != minus[c])
             feedback = sum(v for c, v in enumerate(capacitance)
                            if {plus[c], minus[c]} == {groups["n"], outputs["p"]})
-            remainder = math.exp(-2 * math.pi * settings.gbw * feedback / total * self.phase) if settings.gbw else 0.0
+            length = self.phases[phase - 1]
+            remainder = math.exp(-2 * math.pi * settings.gbw * feedback / total * length) if settings.gbw else 0.0
             matrix[row, index[outputs["p"]]] = 1.0
             matrix[row, index[outputs["n"]]] = -1.0
             matrix[row, final] = -(1 - remainder)
@@ -211,14 +219,17 @@ def test_finite_model_matches_charge_solution(binary, tmp_path):
     samples = stimulus(200)
     _, found = model.run(binary, params, tmp_path / "finite.txt", stimulus=samples)
 
-    expected = FiniteGain(amplifiers, model.PHASE_S).run(samples, chop_sequence(len(samples)))
+    expected = FiniteGain(amplifiers).run(samples, chop_sequence(len(samples)))
     scale = np.max(abs(expected))
     assert found == pytest.approx(expected, abs=1e-9 * scale)
 
-    # a factor of 2 in A0 or GBW moves the output by far more than the tolerance
+    # a factor of 2 in A0 or GBW, or the two phase lengths swapped, moves the output by far more
+    # than the tolerance
     for changed in (Amplifier(a0=50.0, gbw=2e6), Amplifier(a0=100.0, gbw=1e6)):
-        other = FiniteGain([changed] * 3, model.PHASE_S).run(samples, chop_sequence(len(samples)))
+        other = FiniteGain([changed] * 3).run(samples, chop_sequence(len(samples)))
         assert np.max(abs(other - found)) > 1e-3 * scale
+    other = FiniteGain(amplifiers, PHASES[::-1]).run(samples, chop_sequence(len(samples)))
+    assert np.max(abs(other - found)) > 1e-3 * scale
 
 
 def test_finite_model_offsets_match_charge_solution(binary, tmp_path):
@@ -228,12 +239,12 @@ def test_finite_model_offsets_match_charge_solution(binary, tmp_path):
     params = netted(tmp_path, "offsets", amplifiers=amplifiers)
     samples = stimulus(120)
     _, found = model.run(binary, params, tmp_path / "offsets.txt", stimulus=samples)
-    expected = FiniteGain(amplifiers, model.PHASE_S).run(samples, chop_sequence(len(samples)))
+    expected = FiniteGain(amplifiers).run(samples, chop_sequence(len(samples)))
     assert found == pytest.approx(expected, abs=1e-12 + 1e-9 * np.max(abs(expected)))
 
     # the same run with the two chopper states swapped differs
     swapped = [Amplifier(a.a0, a.gbw, a.offset2, a.offset1) for a in amplifiers]
-    other = FiniteGain(swapped, model.PHASE_S).run(samples, chop_sequence(len(samples)))
+    other = FiniteGain(swapped).run(samples, chop_sequence(len(samples)))
     assert np.max(abs(other - found)) > 1e-5
 
 
