@@ -1,4 +1,5 @@
 """Command bench of the model: op-amp figures and the transistor filter at this corner, then the Verilator model."""
+import dataclasses
 import os
 import pathlib
 import resource
@@ -12,6 +13,7 @@ from rampf import filterrun, loop, measure, model  # noqa: E402
 ROOT = model.ROOT
 OPAMP_DECK = ROOT / "benches/model_opamps.sp"
 NETWORK_DECK = ROOT / "benches/model_networks.sp"
+HOLD_DECK = ROOT / "benches/model_hold.sp"
 TONE_DECK = ROOT / "benches/filter_tone.sp"
 
 # the first 25 us of filter_tone hold its 100 kHz tone
@@ -22,6 +24,7 @@ TONE_HZ = 1e5
 AMPLITUDE = 0.25
 PERIOD = int(model.FS / TONE_HZ)
 PHASES = ("v(xfilt.phi1)", "v(xfilt.phi2)")
+READ_LEAD = 10e-9
 
 
 class Clock:
@@ -55,13 +58,32 @@ def phase_length(run, name, vdd):
     return float(np.mean(lengths))
 
 
+def sample_instants(run, window, vdd):
+    """The fall of phi1 before each fall of phi1d in window.
+
+    The next stage's top plate leaves A3's output as phi1 falls, which fixes its sample.
+    Its own tgate opens at the fall of phi1d and puts a charge that follows the signal
+    onto A3's output, which no stage samples (about 1% of the output, 0.09 dB).
+    """
+    ends = measure.crossings(run.time, run.vectors[PHASES[0]], vdd / 2, rising=False)
+    instants = []
+    for instant in window:
+        before = ends[ends < instant]
+        if not len(before) or instant - before[-1] > READ_LEAD:
+            raise model.ModelError(f"phi1 does not fall within {READ_LEAD * 1e9:.0f} ns before phi1d at "
+                                   f"{instant * 1e6:.3f} us")
+        instants.append(before[-1])
+    return np.array(instants)
+
+
 def transistor_gain(folder, vdd):
     """Absolute gain at 100 kHz over one period from start-up + 5 us, and the phase lengths."""
     run = filterrun.read(folder / "filter.raw", vdd, PHASES, final_period=1 / TONE_HZ)
     if not run.settled:
         raise model.ModelError(f"the filter's common modes never settled in {FILTER_STOP}s")
     window = run.window(run.startup + SETTLE, PERIOD, end=FILTER_END)
-    gain = measure.tone(run.output(window), model.FS, TONE_HZ)[0] / AMPLITUDE
+    output = run.output(sample_instants(run, window, vdd))
+    gain = measure.tone(output, model.FS, TONE_HZ)[0] / AMPLITUDE
     return gain, run.startup, [phase_length(run, name, vdd) for name in PHASES]
 
 
@@ -87,6 +109,17 @@ def main():
     capacitors = model.read_networks(folder)
     clock.lap("networks")
 
+    # step through the sections, for each op-amp's change over a hold with its chopper turn
+    deck = folder / "model_hold.sp"
+    deck.write_text(model.deck_text(HOLD_DECK, header, netlist))
+    log = model.run_ngspice(deck, folder / "model_hold.log")
+    if "transient op" in log.lower():
+        raise model.ModelError("the step run's reset point converged only as a transient, so the generator may start "
+                               f"from an unknown state, see {folder / 'model_hold.log'}")
+    holds = model.hold_gains(folder / "hold.raw", vdd)
+    amplifiers = [dataclasses.replace(amplifier, hold=hold) for amplifier, hold in zip(amplifiers, holds)]
+    clock.lap("hold")
+
     # transistor filter, 100 kHz tone
     deck = folder / "filter.sp"
     text = model.deck_text(TONE_DECK, header, netlist, tran_stop=FILTER_STOP)
@@ -102,14 +135,17 @@ def main():
 
     ideal_path = folder / "ideal.params"
     measured_path = folder / "measured.params"
+    unheld_path = folder / "unheld.params"
     model.write_parameters(ideal_path, model.parameters(capacitors, phase=min(phases)))
     measured = model.parameters(capacitors, amplifiers, phase=min(phases))
     measured["phase1"], measured["phase2"] = phases
     model.write_parameters(measured_path, measured)
+    model.write_parameters(unheld_path, dict(measured, a1_hold=0.0, a2_hold=0.0, a3_hold=0.0))
 
     settle = 10 * PERIOD
     gain_ideal = abs(model.tone_gain(binary, ideal_path, folder, TONE_HZ, AMPLITUDE, PERIOD, settle)[0])
     gain_model = abs(model.tone_gain(binary, measured_path, folder, TONE_HZ, AMPLITUDE, PERIOD, settle)[0])
+    gain_unheld = abs(model.tone_gain(binary, unheld_path, folder, TONE_HZ, AMPLITUDE, PERIOD, settle)[0])
     response = model.impulse_response(binary, measured_path, folder)
     clock.lap("model")
 
@@ -119,6 +155,7 @@ def main():
         print(f"a{amp}_offset_mv = {(amplifier.offset1 + amplifier.offset2) / 2 * 1e3:.4g}")
         print(f"a{amp}_offset_chop1_mv = {amplifier.offset1 * 1e3:.4g}")
         print(f"a{amp}_offset_chop2_mv = {amplifier.offset2 * 1e3:.4g}")
+        print(f"a{amp}_hold_pct = {amplifier.hold * 100:.4f}")
     for name in model.CAPACITORS:
         print(f"{name}_units = {capacitors[name]:.5f}")
     print(f"phase1_ns = {phases[0] * 1e9:.2f}")
@@ -126,6 +163,7 @@ def main():
     print(f"startup_us = {startup * 1e6:.3f}")
     print(f"gain100_ideal_db = {20 * np.log10(gain_ideal):.4f}")
     print(f"gain100_model_db = {20 * np.log10(gain_model):.4f}")
+    print(f"gain100_model_no_hold_db = {20 * np.log10(gain_unheld):.4f}")
     print(f"gain100_transistor_db = {20 * np.log10(gain_transistor):.4f}")
     print(f"gain_error_db = {20 * np.log10(gain_model / gain_transistor):.4f}")
     print(f"gd_variation_us = {model.delay_variation_us(response):.4f}")

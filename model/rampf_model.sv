@@ -8,7 +8,7 @@ module rampf_model (
 );
 
   localparam real PI = 3.14159265358979323846;
-  localparam int COUNT = 27;
+  localparam int COUNT = 30;
 
   // parameters, read from the file named by +rampf_params=
   real in1, damp1, int1, sum1;
@@ -18,6 +18,7 @@ module rampf_model (
   real gbw [1:3];
   real offset1 [1:3];
   real offset2 [1:3];
+  real hold [1:3];
   real phase1, phase2, swing;
 
   // outputs and summing nodes, differential, from vcm
@@ -53,17 +54,20 @@ module rampf_model (
       13: return "a1_gbw";
       14: return "a1_offset1";
       15: return "a1_offset2";
-      16: return "a2_a0";
-      17: return "a2_gbw";
-      18: return "a2_offset1";
-      19: return "a2_offset2";
-      20: return "a3_a0";
-      21: return "a3_gbw";
-      22: return "a3_offset1";
-      23: return "a3_offset2";
-      24: return "phase1";
-      25: return "phase2";
-      26: return "swing";
+      16: return "a1_hold";
+      17: return "a2_a0";
+      18: return "a2_gbw";
+      19: return "a2_offset1";
+      20: return "a2_offset2";
+      21: return "a2_hold";
+      22: return "a3_a0";
+      23: return "a3_gbw";
+      24: return "a3_offset1";
+      25: return "a3_offset2";
+      26: return "a3_hold";
+      27: return "phase1";
+      28: return "phase2";
+      29: return "swing";
       default: return "";
     endcase
   endfunction
@@ -86,17 +90,20 @@ module rampf_model (
       13: gbw[1] = value;
       14: offset1[1] = value;
       15: offset2[1] = value;
-      16: gain[2] = value;
-      17: gbw[2] = value;
-      18: offset1[2] = value;
-      19: offset2[2] = value;
-      20: gain[3] = value;
-      21: gbw[3] = value;
-      22: offset1[3] = value;
-      23: offset2[3] = value;
-      24: phase1 = value;
-      25: phase2 = value;
-      26: swing = value;
+      16: hold[1] = value;
+      17: gain[2] = value;
+      18: gbw[2] = value;
+      19: offset1[2] = value;
+      20: offset2[2] = value;
+      21: hold[2] = value;
+      22: gain[3] = value;
+      23: gbw[3] = value;
+      24: offset1[3] = value;
+      25: offset2[3] = value;
+      26: hold[3] = value;
+      27: phase1 = value;
+      28: phase2 = value;
+      29: swing = value;
       default: ;
     endcase
   endtask
@@ -193,10 +200,14 @@ module rampf_model (
 
   // end of phi1: every op-amp holds with its integrating capacitor alone, then the
   // sampling capacitors take the input, v1 and A3's opposite output
+  //
+  // The chopper turns over just before each hold and leaves on the island a charge that
+  // follows the output. hold is the relative output change that it makes over a hold,
+  // measured at the same corner.
   task automatic end_phase1();
-    settle(1, int1 * (s1 - v1) + sum1 * s1, 0.0, int1 + sum1, int1, phase1, chop1, v1, s1);
-    settle(2, int2 * (s2 - v2) + sum2 * s2, 0.0, int2 + sum2, int2, phase1, chop1, v2, s2);
-    settle(3, int3 * (s3 - v3) + sum3 * s3, 0.0, int3 + sum3, int3, phase1, chop1, v3, s3);
+    settle(1, int1 * (s1 - v1) + sum1 * s1 - hold[1] * int1 * v1, 0.0, int1 + sum1, int1, phase1, chop1, v1, s1);
+    settle(2, int2 * (s2 - v2) + sum2 * s2 - hold[2] * int2 * v2, 0.0, int2 + sum2, int2, phase1, chop1, v2, s2);
+    settle(3, int3 * (s3 - v3) + sum3 * s3 - hold[3] * int3 * v3, 0.0, int3 + sum3, int3, phase1, chop1, v3, s3);
     q_in1 = -in1 * vin;
     q_in2 = -in2 * v1;
     q_fb2 = fb2 * v3;

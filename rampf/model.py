@@ -20,7 +20,7 @@ TOP = "rampf_model_bench"
 FS = transfer.FS
 
 CAPACITORS = ("in1", "damp1", "int1", "sum1", "in2", "fb2", "int2", "sum2", "cpl3", "damp3", "int3", "sum3")
-AMPLIFIER_FIELDS = ("a0", "gbw", "offset1", "offset2")
+AMPLIFIER_FIELDS = ("a0", "gbw", "offset1", "offset2", "hold")
 NAMES = CAPACITORS + tuple(f"a{amp}_{field}" for amp in (1, 2, 3) for field in AMPLIFIER_FIELDS) + ("phase1", "phase2", "swing")
 
 # each summing node's wire to its op-amp, read at the wire cell's p port
@@ -37,12 +37,14 @@ class ModelError(Exception):
 
 @dataclass(frozen=True)
 class Amplifier:
-    """A0 in V/V (0 for an ideal op-amp), GBW in Hz (0 for unlimited), input offsets in V with chop1 high and low."""
+    """A0 in V/V (0 for an ideal op-amp), GBW in Hz (0 for unlimited), input offsets in V with chop1 high and low,
+    and the relative change of the output over a hold phase, which holds one chopper turn."""
 
     a0: float = 0.0
     gbw: float = 0.0
     offset1: float = 0.0
     offset2: float = 0.0
+    hold: float = 0.0
 
 
 IDEAL = Amplifier()
@@ -190,6 +192,55 @@ def read_networks(folder):
         if not found[name] > 0:
             raise ModelError(f"{folder}: {name} reads {found[name]:.5g} units, where a positive capacitor belongs")
     return {name: found[name] for name in CAPACITORS}
+
+
+# hold-phase gain from the step run
+
+HOLD_OUTPUTS = {1: ("v(xfilt.v1p)", "v(xfilt.v1n)"),
+                2: ("v(xfilt.xsec2.v2p)", "v(xfilt.xsec2.v2n)"),
+                3: ("v(outp)", "v(outn)")}
+HOLD_PHASES = ("v(xfilt.phi1)", "v(xfilt.phi2)")
+HOLD_BEFORE = 1e-9
+HOLD_COUNT = 6
+HOLD_SPREAD = 0.05
+HOLD_RESIDUAL = 0.1e-3
+
+
+def hold_gains(path, vdd):
+    """Relative change of each op-amp's output over a hold phase, from model_hold.sp.
+
+    A hold runs from the fall of phi2 to the next fall of phi1 and holds one chopper
+    turn. Each differential output is read just before both edges, and its change over
+    every hold is fitted as g * level + c + a * (-1)^n, where the last term is the offset
+    that alternates with the chopper. A poor fit means that a read missed a hold.
+    """
+    try:
+        time, vectors = measure.read_raw(path, [name for pair in HOLD_OUTPUTS.values() for name in pair]
+                                         + list(HOLD_PHASES))
+    except measure.MeasureError as error:
+        raise ModelError(str(error)) from None
+    ends1 = measure.crossings(time, vectors[HOLD_PHASES[0]], vdd / 2, rising=False)
+    ends2 = measure.crossings(time, vectors[HOLD_PHASES[1]], vdd / 2, rising=False)
+    holds = np.array([(start, ends1[ends1 > start][0]) for start in ends2 if np.any(ends1 > start)])
+    if len(holds) < HOLD_COUNT:
+        raise ModelError(f"{path}: {len(holds)} hold phases, fewer than {HOLD_COUNT}")
+
+    gains = []
+    alternate = (-1.0) ** np.arange(len(holds))
+    for amp, (plus, minus) in HOLD_OUTPUTS.items():
+        output = vectors[plus] - vectors[minus]
+        level = measure.sample_at(time, output, holds[:, 0] - HOLD_BEFORE)
+        change = measure.sample_at(time, output, holds[:, 1] - HOLD_BEFORE) - level
+        if np.ptp(level) < HOLD_SPREAD:
+            raise ModelError(f"{path}: A{amp} spans {np.ptp(level) * 1e3:.1f} mV over its holds, "
+                             f"less than {HOLD_SPREAD * 1e3:.0f} mV")
+        matrix = np.column_stack([level, np.ones_like(level), alternate])
+        fit = np.linalg.lstsq(matrix, change, rcond=None)[0]
+        residual = np.sqrt(np.mean((matrix @ fit - change) ** 2))
+        if residual > HOLD_RESIDUAL:
+            raise ModelError(f"{path}: A{amp}'s hold changes leave {residual * 1e3:.3f} mV rms beside the fit")
+        gains.append(float(fit[0]))
+    return gains
 
 
 # ngspice

@@ -41,7 +41,8 @@ def describe(values, source):
         a0 = values[f"a{amp}_a0"]
         gbw = values[f"a{amp}_gbw"]
         lines.append(f"a{amp}: " + ("ideal" if a0 == 0 else f"A0 {20 * math.log10(a0):.2f} dB, GBW {gbw / 1e6:.2f} MHz, "
-                                    f"offset {values[f'a{amp}_offset1'] * 1e3:.3g} / {values[f'a{amp}_offset2'] * 1e3:.3g} mV"))
+                                    f"offset {values[f'a{amp}_offset1'] * 1e3:.3g} / {values[f'a{amp}_offset2'] * 1e3:.3g} mV, "
+                                    f"hold change {values[f'a{amp}_hold'] * 100:.3f}%"))
     lines.append(f"phases {values['phase1'] * 1e9:.1f} / {values['phase2'] * 1e9:.1f} ns")
     return lines
 

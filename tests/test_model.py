@@ -255,6 +255,48 @@ def test_finite_gain_lowers_the_gain_at_one_hundred_khz(binary, tmp_path):
     assert 20 * math.log10(finite / ideal) < -0.05
 
 
+def held_response(freq, capacitors, holds):
+    """scipy evaluation of the circuit with ideal op-amps whose outputs change by (1 + g) over each hold.
+
+    The state is the three outputs at the end of phi2. A period holds them, samples the
+    input at the end of phi1 and reads the output there, then updates them in phi2.
+    """
+    c = transfer.values(capacitors)
+    h1, h2, h3 = (1 + g for g in holds)
+    sum1, sum3 = c["int1"] + c["damp1"], c["int3"] + c["damp3"]
+    second = [c["in2"] * h1 / c["int2"], h2, -c["fb2"] * h3 / c["int2"]]
+    state = np.array([[c["int1"] * h1 / sum1, 0.0, 0.0],
+                      second,
+                      [c["cpl3"] / sum3 * second[0], c["cpl3"] / sum3 * second[1],
+                       c["int3"] * h3 / sum3 + c["cpl3"] / sum3 * second[2]]])
+    numerator, denominator = signal.ss2tf(state, [[c["in1"] / sum1], [0.0], [0.0]], [[0.0, 0.0, h3]], [[0.0]])
+    return signal.freqz(numerator[0], denominator, worN=freq, fs=model.FS)[1]
+
+
+def test_held_model_matches_state_space(binary, tmp_path):
+    capacitors = derived_capacitors()
+    freq = [20e3, 100e3, 400e3]
+
+    # with no hold change the reference is the derived transfer function
+    numerator, denominator = transfer.coefficients()
+    assert held_response(freq, capacitors, (0, 0, 0)) == pytest.approx(
+        signal.freqz(numerator, denominator, worN=freq, fs=model.FS)[1], rel=1e-9)
+
+    holds = (0.01, -0.02, 0.015)
+    amplifiers = [Amplifier(hold=hold) for hold in holds]
+    params = parameter_file(tmp_path, "held", amplifiers=amplifiers)
+    expected = held_response(freq, capacitors, holds)
+    for frequency, window, reference in zip(freq, (100, 20, 5), expected):
+        gain = model.tone_gain(binary, params, tmp_path, frequency, 0.25, window, 400)[0]
+        assert 20 * math.log10(abs(gain) / abs(reference)) == pytest.approx(0, abs=0.002), frequency
+        assert np.angle(gain / reference) == pytest.approx(0, abs=1e-3), frequency
+
+    # a factor of 2 in one op-amp's hold change, or the two sections' changes swapped, shows at 100 kHz
+    for changed in ((0.02, -0.02, 0.015), (0.01, 0.015, -0.02)):
+        moved = abs(held_response([100e3], capacitors, changed)[0] / expected[1])
+        assert abs(20 * math.log10(moved)) > 0.02, changed
+
+
 def test_clipping_limits_the_output(binary, tmp_path):
     params = parameter_file(tmp_path, "clipped", swing=0.3)
     _, vout = model.run(binary, params, tmp_path / "clipped.txt", tone=(20e3, 0.6, 400))
@@ -300,7 +342,7 @@ def test_patched_netlist_moves_the_model(tmp_path):
 
 
 @pytest.mark.parametrize("change, message", [
-    (lambda lines: lines[:-1], "holds 26 of the 27"),
+    (lambda lines: lines[:-1], "holds 29 of the 30"),
     (lambda lines: lines + ["swing 1.0"], "swing is given twice"),
     (lambda lines: lines + ["gain 3.0"], "unknown name gain"),
     (lambda lines: lines[:3] + ["int1 abc"] + lines[4:], "not a name and a number"),

@@ -233,3 +233,139 @@ def test_plate_coupling_moves_the_capacitor_and_the_gain(tmp_path, kit, binary):
     expected = 20 * math.log10(planted["in1"] / clean["in1"])
     assert 20 * math.log10(gains[1] / gains[0]) == pytest.approx(expected, rel=0.01)
     assert expected == pytest.approx(0.05, abs=0.01)
+
+
+# hold-phase gains
+
+HOLD_GAINS = (0.004, -0.005, 0.0015)
+
+
+def hold_run(path, gains=HOLD_GAINS, periods=9, swap=False, flat=False, seed=3):
+    """Outputs that jump to a new level in each phi2 and change by g * level + c + a * (-1)^n in each phi1.
+
+    Period k has phi1 high from 6 to 247 ns and phi2 from 256 to 489 ns; the holds run
+    from 489 ns to 747 ns.
+    """
+    time = np.arange(0, periods * 500e-9, 0.25e-9)
+    starts = np.arange(periods) * 500e-9
+    phi1 = pulses(time, starts + 6e-9, 241e-9)
+    phi2 = pulses(time, starts + 256e-9, 233e-9)
+    generator = np.random.default_rng(seed)
+    vectors = {"v(xfilt.phi1)": phi2 if swap else phi1, "v(xfilt.phi2)": phi1 if swap else phi2}
+    for amp, (plus, minus) in model.HOLD_OUTPUTS.items():
+        levels = np.full(periods, 0.1) if flat else generator.uniform(-0.25, 0.25, periods)
+        points, values, value = [0.0], [0.0], 0.0
+        for k in range(periods - 1):
+            # new level during phi2 of period k, hold change during phi1 of period k + 1
+            value = levels[k]
+            points += [starts[k] + 370e-9, starts[k] + 371e-9]
+            values += [values[-1], value]
+            value += gains[amp - 1] * levels[k] - 0.1e-3 + 0.2e-3 * (-1) ** k
+            points += [starts[k] + 600e-9, starts[k] + 601e-9]
+            values += [values[-1], value]
+        output = np.interp(time, points, values)
+        vectors[plus], vectors[minus] = 0.4 + output / 2, 0.4 - output / 2
+    write_raw(path, time, vectors)
+    return path
+
+
+def test_hold_gains_of_a_known_run(tmp_path):
+    found = model.hold_gains(hold_run(tmp_path / "hold.raw"), VDD)
+    assert found == pytest.approx(HOLD_GAINS, abs=1e-7)
+
+
+def test_hold_gains_refuse_swapped_phases(tmp_path):
+    with pytest.raises(model.ModelError, match="rms beside the fit"):
+        model.hold_gains(hold_run(tmp_path / "hold.raw", swap=True), VDD)
+
+
+def test_hold_gains_refuse_a_flat_or_short_run(tmp_path):
+    with pytest.raises(model.ModelError, match="spans"):
+        model.hold_gains(hold_run(tmp_path / "flat.raw", flat=True), VDD)
+    with pytest.raises(model.ModelError, match="hold phases, fewer than"):
+        model.hold_gains(hold_run(tmp_path / "short.raw", periods=5), VDD)
+
+
+@pytest.mark.parametrize("change", ["missing", "truncated", "garbled"])
+def test_hold_gains_refuse_a_bad_raw_file(tmp_path, change):
+    path = hold_run(tmp_path / "hold.raw")
+    data = path.read_bytes()
+    if change == "missing":
+        path.unlink()
+    elif change == "truncated":
+        path.write_bytes(data[:len(data) // 2])
+    else:
+        start = data.index(b"Binary:\n") + len(b"Binary:\n")
+        path.write_bytes(data[:start] + b"\xff" * 64 + data[start + 64:])
+    with pytest.raises(model.ModelError, match="hold.raw"):
+        model.hold_gains(path, VDD)
+
+
+# the model bench's transistor gain and phase lengths
+
+PHASE1 = 241e-9
+PHASE2 = 229e-9
+
+
+def filter_run(folder, gain, stop=25e-6, delay=3e-9):
+    """The filter's vectors: common modes settling from 0.2 V with 1 us, a 100 kHz output of the
+    given gain against the 0.25 V input, phi1d falling delay after phi1 with a glitch of 10% of
+    the output around its fall."""
+    time = np.arange(0, stop, 0.5e-9)
+    starts = np.arange(int(stop / 500e-9)) * 500e-9
+    common = 0.4 - 0.2 * np.exp(-time / 1e-6)
+    output = gain * bench.AMPLITUDE * np.sin(2 * np.pi * bench.TONE_HZ * time + 0.7)
+    late = 6e-9 + PHASE1 + delay
+    glitch = np.zeros_like(time, dtype=bool)
+    for start in starts:
+        glitch |= (time > start + late - 0.4e-9) & (time < start + late + 1e-9)
+    output = np.where(glitch, 1.1 * output, output)
+    vectors = {"v(xfilt.phi1)": pulses(time, starts + 6e-9, PHASE1),
+               "v(xfilt.phi2)": pulses(time, starts + 256e-9, PHASE2),
+               "v(xfilt.phi1d)": pulses(time, starts + 6e-9 + delay / 2, PHASE1 + delay / 2),
+               "v(outp)": common + output / 2, "v(outn)": common - output / 2}
+    for plus, minus in (("v(xfilt.v1p)", "v(xfilt.v1n)"), ("v(xfilt.xsec2.v2p)", "v(xfilt.xsec2.v2n)")):
+        vectors[plus], vectors[minus] = common + 0.01, common - 0.01
+    folder.mkdir(parents=True, exist_ok=True)
+    write_raw(folder / "filter.raw", time, vectors)
+    return folder
+
+
+@pytest.mark.parametrize("gain", [0.35, 0.7])
+def test_transistor_gain_and_phase_lengths_of_a_known_run(tmp_path, gain):
+    found, startup, phases = bench.transistor_gain(filter_run(tmp_path, gain), VDD)
+    assert found == pytest.approx(gain, rel=1e-4)
+    assert startup == pytest.approx(1e-6 * math.log(0.2 / 5e-3), abs=0.6e-6)
+    # unequal phases, each in its own place
+    assert phases == pytest.approx([PHASE1, PHASE2], abs=0.05e-9)
+
+
+def test_transistor_gain_refuses_phases_far_apart(tmp_path):
+    with pytest.raises(model.ModelError, match="phi1 does not fall within"):
+        bench.transistor_gain(filter_run(tmp_path, 0.7, delay=20e-9), VDD)
+
+
+def test_transistor_gain_refuses_a_short_run(tmp_path):
+    with pytest.raises(measure.MeasureError, match="runs past its end"):
+        bench.transistor_gain(filter_run(tmp_path, 0.7, stop=16e-6), VDD)
+
+
+def test_phase_length_refuses_too_few_phases(tmp_path):
+    folder = filter_run(tmp_path, 0.7)
+    run = filterrun.read(folder / "filter.raw", VDD, bench.PHASES, final_period=1e-5)
+    run.startup = run.time[-1] - 1.2e-6
+    with pytest.raises(model.ModelError, match="whole phases after start-up"):
+        bench.phase_length(run, "v(xfilt.phi1)", VDD)
+
+
+@pytest.mark.parametrize("change", ["truncated", "garbled"])
+def test_transistor_gain_refuses_a_bad_raw_file(tmp_path, change):
+    folder = filter_run(tmp_path, 0.7)
+    path = folder / "filter.raw"
+    data = path.read_bytes()
+    if change == "truncated":
+        path.write_bytes(data[:len(data) // 2])
+    else:
+        path.write_bytes(data.replace(b"No. Variables: 10", b"No. Variables: 1x"))
+    with pytest.raises(measure.MeasureError, match="filter.raw"):
+        bench.transistor_gain(folder, VDD)
