@@ -1,6 +1,8 @@
 """The real-number SystemVerilog model: its parameter file, its Verilator build and its runs.
 
-Run as ``python3 -m rampf.model build FOLDER`` to build the testbench binary.
+Run as ``python3 -m rampf.model build FOLDER`` to build the testbench binary, and as
+``python3 -m rampf.model check FOLDER`` to hold the model with ideal op-amps on the network
+netlists against the derived prototype.
 """
 import math
 import os
@@ -11,6 +13,7 @@ import sys
 from dataclasses import dataclass
 
 import numpy as np
+from scipy import signal
 
 from rampf import charge, loop, measure, network, transfer
 
@@ -416,15 +419,62 @@ def attenuation_db(response, frequency=400e3, reference=transfer.REFERENCE_HZ):
     return float(20 * np.log10(gains[1] / gains[0]))
 
 
+# the netlists against the derived prototype
+
+# tones and their coherent windows in samples
+CHECK_TONES = ((20e3, 100), (100e3, 20), (400e3, 5))
+CHECK_GAIN_DB = 0.02
+CHECK_DELAY_US = 0.02
+
+
+def check_prototype(folder, spice=network.SPICE, binary=None):
+    """The model with ideal op-amps on the network netlists against scipy on the derived table.
+
+    Returns the lines to print and whether every tone gain and the group delay variation
+    up to 80 kHz agree. The model is built in folder unless a binary is given.
+    """
+    folder = pathlib.Path(folder)
+    folder.mkdir(parents=True, exist_ok=True)
+    binary = build(folder / "verilator", jobs=1) if binary is None else binary
+    path = folder / "netlists.params"
+    write_parameters(path, parameters(netlist_capacitors(spice)))
+    numerator, denominator = transfer.coefficients()
+
+    lines, agree = [], True
+    for frequency, window in CHECK_TONES:
+        found = abs(tone_gain(binary, path, folder, frequency, 0.25, window, 400)[0])
+        expected = abs(signal.freqz(numerator, denominator, worN=[frequency], fs=FS)[1][0])
+        miss = 20 * math.log10(found / expected)
+        agree &= abs(miss) <= CHECK_GAIN_DB
+        lines.append(f"gain at {frequency / 1e3:g} kHz: model {20 * math.log10(found):.3f} dB, "
+                     f"prototype {20 * math.log10(expected):.3f} dB")
+    response = impulse_response(binary, path, folder)
+    delay = signal.group_delay((numerator, denominator), w=DELAY_BAND, fs=FS)[1] / FS
+    found = delay_variation_us(response)
+    expected = float((delay.max() - delay.min()) * 1e6)
+    agree &= abs(found - expected) <= CHECK_DELAY_US
+    lines.append(f"group delay variation to 80 kHz: model {found:.3f} us, prototype {expected:.3f} us")
+    return lines, agree
+
+
 def main(arguments):
-    if len(arguments) != 2 or arguments[0] != "build":
-        print("usage: python3 -m rampf.model build FOLDER", file=sys.stderr)
+    usage = "usage: python3 -m rampf.model build FOLDER | check FOLDER"
+    if len(arguments) != 2 or arguments[0] not in ("build", "check"):
+        print(usage, file=sys.stderr)
         return 2
     try:
-        print(f"built {build(arguments[1], jobs=int(os.environ.get('JOBS', '2')))}")
-    except ModelError as error:
+        if arguments[0] == "build":
+            print(f"built {build(arguments[1], jobs=int(os.environ.get('JOBS', '2')))}")
+            return 0
+        lines, agree = check_prototype(arguments[1])
+    except (ModelError, ValueError, OSError) as error:
         print(f"rampf.model: {error}", file=sys.stderr)
         return 1
+    print("\n".join(lines))
+    if not agree:
+        print(f"rampf.model: the network netlists move the model away from the derived prototype ({lines[-1]})")
+        return 1
+    print("the network netlists agree with the derived prototype")
     return 0
 
 

@@ -369,3 +369,32 @@ def test_transistor_gain_refuses_a_bad_raw_file(tmp_path, change):
         path.write_bytes(data.replace(b"No. Variables: 10", b"No. Variables: 1x"))
     with pytest.raises(measure.MeasureError, match="filter.raw"):
         bench.transistor_gain(folder, VDD)
+
+
+# the netlists against the derived prototype, the command of the capacitor fault
+
+def test_prototype_check_passes_on_the_netlists(tmp_path, binary):
+    lines, agree = model.check_prototype(tmp_path, ROOT / "spice", binary)
+    assert agree, lines
+    assert any(line.startswith("group delay variation to 80 kHz: model 0.40") for line in lines)
+
+
+def test_prototype_check_fails_on_the_capacitor_fault(tmp_path, binary):
+    spice = tmp_path / "spice"
+    shutil.copytree(ROOT / "spice", spice)
+    subprocess.run(["patch", "-p1", "-i", str(ROOT / "tests/faults/biquad_capacitor.patch")], cwd=tmp_path,
+                   check=True, capture_output=True)
+    lines, agree = model.check_prototype(tmp_path / "run", spice, binary)
+    assert not agree
+    moved = next(line for line in lines if line.startswith("group delay variation"))
+    assert float(moved.split("model ")[1].split(" us")[0]) > 5
+
+
+def test_prototype_command_exit_status(tmp_path, monkeypatch, capsys):
+    lines = ["group delay variation to 80 kHz: model 10.111 us, prototype 0.401 us"]
+    monkeypatch.setattr(model, "check_prototype", lambda folder: (lines, False))
+    assert model.main(["check", str(tmp_path)]) == 1
+    assert "away from the derived prototype (group delay variation to 80 kHz: model 10.111 us" in capsys.readouterr().out
+    monkeypatch.setattr(model, "check_prototype", lambda folder: (lines, True))
+    assert model.main(["check", str(tmp_path)]) == 0
+    assert model.main(["check"]) == 2
