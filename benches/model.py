@@ -16,9 +16,10 @@ NETWORK_DECK = ROOT / "benches/model_networks.sp"
 HOLD_DECK = ROOT / "benches/model_hold.sp"
 TONE_DECK = ROOT / "benches/filter_tone.sp"
 
-# the first 25 us of filter_tone hold its 100 kHz tone
-FILTER_STOP = "25u"
-FILTER_END = 25e-6
+# The first 20 us of filter_tone hold its 100 kHz tone. One period from start-up plus 5 us
+# ends inside them while start-up keeps to its 5 us budget, and the bench fails beyond that.
+FILTER_STOP = "20u"
+FILTER_END = 20e-6
 SETTLE = 5e-6
 TONE_HZ = 1e5
 AMPLITUDE = 0.25

@@ -177,7 +177,7 @@ The model bench (benches/model.py, bench ``model`` in signoff/rampf.toml) lists 
    * - hold
      - benches/model_hold.sp: the two sections with the generator and the bias block, from the operating point with reset held, reset released at 100 ns, a 0.3 V differential step at the input through 1 kOhm per side, 4.1 us. Each op-amp's output is read 1 ns before each fall of phi2 and 1 ns before the next fall of phi1, and its change over the seven holds is fitted as g·level + c + a·(-1)\ :sup:`n`, where the last term is the offset that alternates with the chopper. g is the op-amp's hold change.
    * - filter
-     - The first 25 us of benches/filter_tone.sp (supply ramp, reset for 1 us, 100 kHz tone of 0.125 V per side through 1 kOhm, 2 pF loads), taken from that deck with its own option line. The absolute gain at 100 kHz is read over one period from start-up plus 5 us, at the fall of phi1 before each fall of phi1d. There the next stage's top plate leaves A3's output and fixes its sample. At the fall of phi1d its tgate opens and puts onto A3's output a charge of about 1% of the output, which no stage samples (Model gain off the transistors by a chopper term).
+     - The first 20 us of benches/filter_tone.sp (supply ramp, reset for 1 us, 100 kHz tone of 0.125 V per side through 1 kOhm, 2 pF loads), taken from that deck with its own option line. The absolute gain at 100 kHz is read over one period from start-up plus 5 us, at the fall of phi1 before each fall of phi1d. There the next stage's top plate leaves A3's output and fixes its sample. At the fall of phi1d its tgate opens and puts onto A3's output a charge of about 1% of the output, which no stage samples (Model gain off the transistors by a chopper term).
    * - compile
      - Verilator build of the testbench in the run folder, since benches share no results.
    * - model
@@ -323,7 +323,7 @@ The bench prints the CPU time of each part, the command and its children togethe
      - 366.2
      - 358.5
 
-The 25 us transistor run takes two thirds of the time and the step run an eighth. In the op-amp run the clocked lead-in takes about 95% and the two operating points and three AC sweeps the rest.
+The 20 us transistor run takes about three fifths of the time and the step run an eighth. In the op-amp run the clocked lead-in takes about 95% and the two operating points and three AC sweeps the rest.
 
 Capacitor fault
 ---------------
