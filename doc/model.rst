@@ -171,7 +171,7 @@ The model bench (benches/model.py, bench ``model`` in signoff/rampf.toml) lists 
    * - Part
      - What it runs
    * - opamps
-     - benches/model_opamps.sp: A1, A2 and A3 with their networks and the real bias block, one clocked lead-in of 14 periods frozen in phi2 with chop1 high (A3's charge-transfer phase), the held operating point, the same point with the chopper turned over, and one AC per op-amp with a series injection at its output. A0 is the gain at 10 Hz and GBW the frequency where it falls through 1. Each op-amp's input offset is its input less its output over A0 at each held point. Every common mode must lie within 5 mV of VCM, else the bench fails.
+     - benches/model_opamps.sp: A1, A2 and A3 with their networks and the real bias block, one clocked lead-in of 14 periods frozen in phi2 with chop1 high (A3's charge-transfer phase), the held operating point, the same point with the chopper turned over, and one AC per op-amp with a series injection at its output. A0 is the gain at 10 Hz and GBW the frequency where it falls through 1. Each op-amp's input offset is its input less its output over A0 at each held point. Every held node must lie within 0.5 mV of its clocked value and every phase and chopper line at its frozen level, else the bench fails.
    * - networks
      - benches/model_networks.sp: both networks with a summing-node wire cell on each op-amp's pair, every port held at VCM by a source, and each pair driven in turn by a differential AC source from 1 to 10 kHz. The current into each summing node's hold gives the effective capacitance of the branches that reach it. The integrating capacitors are read in phi1, the damping and coupling branches in phi2 (less the integrating capacitor), and each whole island in phi2 for the summing-node capacitance. The sampling capacitors are read with phi1d and phi2 closed together, because a sampling branch never meets its summing node while its source is connected. Each value is the mean of the two halves.
    * - hold

@@ -33,7 +33,7 @@ The cost is channel charge that follows the signal in rampf_tgate. The signal-si
 Common-mode level
 -----------------
 
-The published op-amp has different input and output common-mode levels, and its biquads use a double reference to make up the difference (section 3). Rampf's op-amp has a PMOS input pair and an NMOS output stage with PMOS current sources, and both its inputs and its outputs sit at VCM. One vcm line therefore serves as the reference of every switched plate, the summing nodes and the output common-mode feedback. The PMOS pair and its self-cascode tail have the least room at the slow corner (1.08 V, -40 C), and the op-amp meets its gain and phase margin rows there with its inputs at VDD/3. Before it prints a figure, opamp_loop checks that the input and output common modes of the op-amp under test are within 5 mV of vcm, and all twelve cases pass at every corner (extracted op-amp, .ci/run of commit cf054b9).
+The published op-amp has different input and output common-mode levels, and its biquads use a double reference to make up the difference (section 3). Rampf's op-amp has a PMOS input pair and an NMOS output stage with PMOS current sources, and both its inputs and its outputs sit at VCM. One vcm line therefore serves as the reference of every switched plate, the summing nodes and the output common-mode feedback. The PMOS pair and its self-cascode tail have the least room at the slow corner (1.08 V, -40 C), and the op-amp meets its gain and phase margin rows there with its inputs at VDD/3. opamp_loop prints the input and output common modes of every case for the record. They lie within 5 mV of vcm in all twelve cases at every corner (extracted op-amp, .ci/run of commit cf054b9), although no figure depends on that, since the gain moves by about 1 dB over 100 mV of summing-node level at the slow corner.
 
 The op-amp does not permit one level everywhere. Its first stage drives the gates of the NMOS output stage, which must sit at the level that carries the output stage's current. In opamp_loop the lowest of these gate levels is 0.343 V at the fast corner, 0.396 V at the typical corner and 0.453 V at the slow corner (gate_level_v, same run). The first-stage common-mode feedback therefore takes its reference from a replica servo, which moves the gate level until a one-finger copy of the output stage balances with its drain at vcm. The output init switches tie to that replica drain rather than to vcm, so reset draws no current from the vcm divider (Start-up longer than budgeted at the slow corner).
 
