@@ -17,6 +17,7 @@ def read_raw(path, names):
     path = pathlib.Path(path)
     if not path.is_file():
         raise MeasureError(f"{path}: no such raw file")
+    _check_length(path)
     try:
         raw = RawRead(path, verbose=False)
         available = {name.lower(): name for name in raw.get_trace_names()}
@@ -43,6 +44,27 @@ def read_raw(path, names):
     if np.any(np.diff(time) <= 0):
         raise MeasureError(f"{path}: time is not strictly increasing")
     return time, vectors
+
+
+def _check_length(path):
+    """Fail on a binary raw file that holds fewer bytes than its header promises."""
+    data = path.read_bytes()
+    marker = b"Binary:\n"
+    start = data.find(marker)
+    if start < 0:
+        return
+    fields = {}
+    for line in data[:start].decode("ascii", errors="replace").splitlines():
+        key, _, value = line.partition(":")
+        fields[key.strip()] = value.strip()
+    try:
+        need = int(fields["No. Variables"]) * int(fields["No. Points"])
+    except (KeyError, ValueError):
+        return
+    need *= 16 if "complex" in fields.get("Flags", "") else 8
+    have = len(data) - start - len(marker)
+    if have < need:
+        raise MeasureError(f"{path}: truncated raw file, {have} of {need} bytes of data")
 
 
 # sampling
