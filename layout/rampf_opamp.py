@@ -39,10 +39,10 @@ SIZES = {
     "xci2": ("nmos", "2u", "0.13u", 1),
     "xci3": ("nmos", "2u", "0.13u", 1),
     "xci4": ("nmos", "2u", "0.13u", 1),
-    "xco1": ("nmos", "2u", "0.13u", 1),
-    "xco2": ("nmos", "2u", "0.13u", 1),
-    "xco3": ("nmos", "2u", "0.13u", 1),
-    "xco4": ("nmos", "2u", "0.13u", 1),
+    "xco1": ("nmos", "6u", "0.13u", 2),
+    "xco2": ("nmos", "6u", "0.13u", 2),
+    "xco3": ("nmos", "6u", "0.13u", 2),
+    "xco4": ("nmos", "6u", "0.13u", 2),
     "xcs1p": ("cmim", "12.8u", "12.8u", 1),
     "xcs1n": ("cmim", "12.8u", "12.8u", 1),
     "xcr1p": ("cmim", "12.8u", "12.8u", 1),
@@ -379,12 +379,12 @@ def common_centroid(first, second, letters, dummy, rows=1):
 
 
 def chain(names, gates, diffs):
-    """Single-finger devices of one size sharing their diffusions."""
+    """Devices of one size sharing their diffusions, one gate for each finger."""
     sizes = {SIZES[name] for name in names}
     assert len(sizes) == 1, f"{names} differ in size"
     model, width, length, ng = sizes.pop()
-    assert ng == 1
-    return Mos(model, micron(width), micron(length), gates, diffs)
+    assert len(gates) == ng * len(names), f"{names}: {len(gates)} gates for {ng} fingers each"
+    return Mos(model, micron(width) / ng, micron(length), gates, diffs)
 
 
 # rows, bands, rings and channels
@@ -545,8 +545,9 @@ def build_rows():
     row_f = Row("loads", 1, [[device("xm3r", "vbn1d", "vbn1", "vss"), Gap(GAP), loads]], anchor=(2, 2))
 
     # output chopper beside the load drains, servo diodes and the reference resistor
-    chopper_a = chain(["xco1", "xco4"], ["chop1", "chop2"], ["g6p", "d1a", "g6n"])
-    chopper_b = chain(["xco3", "xco2"], ["chop2", "chop1"], ["g6p", "d1b", "g6n"])
+    # d1a and d1b take the ends of their chains, so g6p and g6n get equal inner diffusions
+    chopper_a = chain(["xco1", "xco4"], ["chop1", "chop1", "chop2", "chop2"], ["d1a", "g6p", "d1a", "g6n", "d1a"])
+    chopper_b = chain(["xco3", "xco2"], ["chop2", "chop2", "chop1", "chop1"], ["d1b", "g6p", "d1b", "g6n", "d1b"])
     row_g = Row("output_chopper", -1, [[Resistor("xrr", "vbn1", "vbn1d", 1, 1), Gap(GAP),
                                         device("xmsc", "rd", "rd", "vss"), Gap(GAP),
                                         device("xm6r", "rx", "vrep", "vss", flip=True), Gap(GAP),

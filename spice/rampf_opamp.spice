@@ -103,10 +103,10 @@ xci4 inn chop2 gp vss sg13_lv_nmos w=2u l=0.13u
 
 * output chopper
 * same size, its pole with the first-stage drain capacitance stays far above 250 MHz
-xco1 d1a chop1 g6p vss sg13_lv_nmos w=2u l=0.13u
-xco2 d1b chop1 g6n vss sg13_lv_nmos w=2u l=0.13u
-xco3 d1b chop2 g6p vss sg13_lv_nmos w=2u l=0.13u
-xco4 d1a chop2 g6n vss sg13_lv_nmos w=2u l=0.13u
+xco1 d1a chop1 g6p vss sg13_lv_nmos w=6u l=0.13u ng=2
+xco2 d1b chop1 g6n vss sg13_lv_nmos w=6u l=0.13u ng=2
+xco3 d1b chop2 g6p vss sg13_lv_nmos w=6u l=0.13u ng=2
+xco4 d1a chop2 g6n vss sg13_lv_nmos w=6u l=0.13u ng=2
 
 * first-stage cmfb, sensing at the second-stage gates
 * a whole unit each, so the cmfb outweighs the load gates on cm1
