@@ -121,8 +121,10 @@ PTAP = 0.78
 # net classes for spacing
 SHIELDED = {"gp", "gn", "inp", "inn", "d1a", "d1b", "g6p", "g6n"}
 CLOCKS = {"phi1", "phi1_b", "phi2", "phi2_b", "chop1", "chop1_b", "chop2", "chop2_b", "init", "init_b"}
+# vbn1 keeps 2 um too, because its spine beside cm1 and rx moved the held input common mode of A2 by 0.3 mV
 CLEARANCE = {"gp": 2.0, "gn": 2.0, "inp": 2.0, "inn": 2.0, "d1a": 2.0, "d1b": 2.0, "g6p": 2.0, "g6n": 2.0,
-             "r1ap": 1.5, "r1an": 1.5, "r1bp": 1.5, "r1bn": 1.5, "roap": 1.5, "roan": 1.5, "robp": 1.5, "robn": 1.5}
+             "r1ap": 1.5, "r1an": 1.5, "r1bp": 1.5, "r1bn": 1.5, "roap": 1.5, "roan": 1.5, "robp": 1.5, "robn": 1.5,
+             "vbn1": 2.0}
 PAIRS = [("gp", "gn"), ("inp", "inn"), ("d1a", "d1b"), ("g6p", "g6n"), ("zp", "zn"), ("outp", "outn"),
          ("r1ap", "r1an"), ("r1bp", "r1bn"), ("roap", "roan"), ("robp", "robn")]
 
