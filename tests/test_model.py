@@ -20,6 +20,9 @@ KNOWN = [Amplifier(a0=1500, gbw=12e6, offset1=0.8e-3, offset2=-0.5e-3),
 
 FINITE = Amplifier(a0=100.0, gbw=2e6)
 
+# unequal phase lengths, so a model that swaps them differs
+PHASES = (150e-9, 300e-9)
+
 
 @pytest.fixture(scope="module")
 def binary(tmp_path_factory):
@@ -40,8 +43,12 @@ def parameter_file(tmp_path, name, capacitors=None, **settings):
     return path
 
 
-def netted(tmp_path, name, **settings):
-    return parameter_file(tmp_path, name, model.netlist_capacitors(ROOT / "spice"), **settings)
+def netted(tmp_path, name, phases=PHASES, **settings):
+    path = tmp_path / f"{name}.params"
+    values = model.parameters(model.netlist_capacitors(ROOT / "spice"), **settings)
+    values["phase1"], values["phase2"] = phases
+    model.write_parameters(path, values)
+    return path
 
 
 # ideal op-amps against the derived transfer function
@@ -81,11 +88,11 @@ class FiniteGain:
     other nodes where they end, would put exactly offset + F/A0 across the inputs.
     """
 
-    def __init__(self, amplifiers, phase, folder=ROOT / "spice"):
+    def __init__(self, amplifiers, phases=PHASES, folder=ROOT / "spice"):
         self.solution = charge.filter_circuit(folder)
         self.circuit = self.solution.circuit
         self.amplifiers = amplifiers
-        self.phase = phase
+        self.phases = phases
 
     def _groups(self, phase):
         topology = self.solution.phases[phase]
@@ -155,7 +162,8 @@ class FiniteGain:
                         and plus[c] != minus[c])
             feedback = sum(v for c, v in enumerate(capacitance)
                            if {plus[c], minus[c]} == {groups["n"], outputs["p"]})
-            remainder = math.exp(-2 * math.pi * settings.gbw * feedback / total * self.phase) if settings.gbw else 0.0
+            length = self.phases[phase - 1]
+            remainder = math.exp(-2 * math.pi * settings.gbw * feedback / total * length) if settings.gbw else 0.0
             matrix[row, index[outputs["p"]]] = 1.0
             matrix[row, index[outputs["n"]]] = -1.0
             matrix[row, final] = -(1 - remainder)
@@ -211,14 +219,17 @@ def test_finite_model_matches_charge_solution(binary, tmp_path):
     samples = stimulus(200)
     _, found = model.run(binary, params, tmp_path / "finite.txt", stimulus=samples)
 
-    expected = FiniteGain(amplifiers, model.PHASE_S).run(samples, chop_sequence(len(samples)))
+    expected = FiniteGain(amplifiers).run(samples, chop_sequence(len(samples)))
     scale = np.max(abs(expected))
     assert found == pytest.approx(expected, abs=1e-9 * scale)
 
-    # a factor of 2 in A0 or GBW moves the output by far more than the tolerance
+    # a factor of 2 in A0 or GBW, or the two phase lengths swapped, moves the output by far more
+    # than the tolerance
     for changed in (Amplifier(a0=50.0, gbw=2e6), Amplifier(a0=100.0, gbw=1e6)):
-        other = FiniteGain([changed] * 3, model.PHASE_S).run(samples, chop_sequence(len(samples)))
+        other = FiniteGain([changed] * 3).run(samples, chop_sequence(len(samples)))
         assert np.max(abs(other - found)) > 1e-3 * scale
+    other = FiniteGain(amplifiers, PHASES[::-1]).run(samples, chop_sequence(len(samples)))
+    assert np.max(abs(other - found)) > 1e-3 * scale
 
 
 def test_finite_model_offsets_match_charge_solution(binary, tmp_path):
@@ -228,12 +239,12 @@ def test_finite_model_offsets_match_charge_solution(binary, tmp_path):
     params = netted(tmp_path, "offsets", amplifiers=amplifiers)
     samples = stimulus(120)
     _, found = model.run(binary, params, tmp_path / "offsets.txt", stimulus=samples)
-    expected = FiniteGain(amplifiers, model.PHASE_S).run(samples, chop_sequence(len(samples)))
+    expected = FiniteGain(amplifiers).run(samples, chop_sequence(len(samples)))
     assert found == pytest.approx(expected, abs=1e-12 + 1e-9 * np.max(abs(expected)))
 
     # the same run with the two chopper states swapped differs
     swapped = [Amplifier(a.a0, a.gbw, a.offset2, a.offset1) for a in amplifiers]
-    other = FiniteGain(swapped, model.PHASE_S).run(samples, chop_sequence(len(samples)))
+    other = FiniteGain(swapped).run(samples, chop_sequence(len(samples)))
     assert np.max(abs(other - found)) > 1e-5
 
 
@@ -242,6 +253,48 @@ def test_finite_gain_lowers_the_gain_at_one_hundred_khz(binary, tmp_path):
     finite = abs(model.tone_gain(binary, parameter_file(tmp_path, "finite", amplifiers=[FINITE] * 3),
                                  tmp_path, 1e5, 0.25, 20, 400)[0])
     assert 20 * math.log10(finite / ideal) < -0.05
+
+
+def held_response(freq, capacitors, holds):
+    """scipy evaluation of the circuit with ideal op-amps whose outputs change by (1 + g) over each hold.
+
+    The state is the three outputs at the end of phi2. A period holds them, samples the
+    input at the end of phi1 and reads the output there, then updates them in phi2.
+    """
+    c = transfer.values(capacitors)
+    h1, h2, h3 = (1 + g for g in holds)
+    sum1, sum3 = c["int1"] + c["damp1"], c["int3"] + c["damp3"]
+    second = [c["in2"] * h1 / c["int2"], h2, -c["fb2"] * h3 / c["int2"]]
+    state = np.array([[c["int1"] * h1 / sum1, 0.0, 0.0],
+                      second,
+                      [c["cpl3"] / sum3 * second[0], c["cpl3"] / sum3 * second[1],
+                       c["int3"] * h3 / sum3 + c["cpl3"] / sum3 * second[2]]])
+    numerator, denominator = signal.ss2tf(state, [[c["in1"] / sum1], [0.0], [0.0]], [[0.0, 0.0, h3]], [[0.0]])
+    return signal.freqz(numerator[0], denominator, worN=freq, fs=model.FS)[1]
+
+
+def test_held_model_matches_state_space(binary, tmp_path):
+    capacitors = derived_capacitors()
+    freq = [20e3, 100e3, 400e3]
+
+    # with no hold change the reference is the derived transfer function
+    numerator, denominator = transfer.coefficients()
+    assert held_response(freq, capacitors, (0, 0, 0)) == pytest.approx(
+        signal.freqz(numerator, denominator, worN=freq, fs=model.FS)[1], rel=1e-9)
+
+    holds = (0.01, -0.02, 0.015)
+    amplifiers = [Amplifier(hold=hold) for hold in holds]
+    params = parameter_file(tmp_path, "held", amplifiers=amplifiers)
+    expected = held_response(freq, capacitors, holds)
+    for frequency, window, reference in zip(freq, (100, 20, 5), expected):
+        gain = model.tone_gain(binary, params, tmp_path, frequency, 0.25, window, 400)[0]
+        assert 20 * math.log10(abs(gain) / abs(reference)) == pytest.approx(0, abs=0.002), frequency
+        assert np.angle(gain / reference) == pytest.approx(0, abs=1e-3), frequency
+
+    # a factor of 2 in one op-amp's hold change, or the two sections' changes swapped, shows at 100 kHz
+    for changed in ((0.02, -0.02, 0.015), (0.01, 0.015, -0.02)):
+        moved = abs(held_response([100e3], capacitors, changed)[0] / expected[1])
+        assert abs(20 * math.log10(moved)) > 0.02, changed
 
 
 def test_clipping_limits_the_output(binary, tmp_path):
@@ -289,7 +342,7 @@ def test_patched_netlist_moves_the_model(tmp_path):
 
 
 @pytest.mark.parametrize("change, message", [
-    (lambda lines: lines[:-1], "holds 26 of the 27"),
+    (lambda lines: lines[:-1], "holds 29 of the 30"),
     (lambda lines: lines + ["swing 1.0"], "swing is given twice"),
     (lambda lines: lines + ["gain 3.0"], "unknown name gain"),
     (lambda lines: lines[:3] + ["int1 abc"] + lines[4:], "not a name and a number"),
@@ -315,8 +368,12 @@ def test_parameters_refuse_a_value_that_is_not_finite(tmp_path):
 
 # op-amp figures from raw files
 
-def test_amplifiers_read_known_values():
+def test_amplifiers_read_known_values(capsys):
     found = model.read_amplifiers(RAW)
+    printed = capsys.readouterr().out.splitlines()
+    assert "a1_phi2_chop1_tail_margin_mv = -62.3" in printed
+    assert "a1_phi2_chop2_tail_cascode_margin_mv = 196.0" in printed
+    assert "a3_phi2_chop2_incm_mv = 0.000" in printed
     for amp, (got, known) in enumerate(zip(found, KNOWN), start=1):
         # A0 is read at 10 Hz, where the pole of the smallest GBW takes 1e-6 off
         assert got.a0 == pytest.approx(known.a0, rel=2e-6), amp
@@ -343,12 +400,21 @@ def garble_values(data):
     ("a2_ac.raw", lambda d: d[:len(d) // 2], "unreadable raw file|points"),
     ("chop1_op.raw", lambda d: d[:-5], "unreadable raw file|not one finite value"),
     ("a3_ac.raw", lambda d: d.replace(b"No. Points", b"No. Pxxxxx"), "unreadable raw file"),
-    ("chop2_op.raw", garble_values, "unreadable raw file|not one finite value|common mode"),
+    ("chop2_op.raw", garble_values, "unreadable raw file|not one finite value|clocked value|not the levels"),
     ("a1_ac.raw", lambda d: b"", "unreadable raw file|no frequency axis"),
 ], ids=["ac-truncated", "op-truncated", "ac-header-garbled", "op-values-garbled", "empty"])
 def test_amplifiers_refuse_truncated_or_garbled_raw(tmp_path, name, change, message):
     with pytest.raises(loop.LoopError, match=message):
         model.read_amplifiers(copy_raw(tmp_path, name, change))
+
+
+def swap_choppers(data):
+    return data.replace(b"v(chop1)", b"v(chopX)").replace(b"v(chop2)", b"v(chop1)").replace(b"v(chopX)", b"v(chop2)")
+
+
+def test_amplifiers_refuse_a_wrong_frozen_chopper_state(tmp_path):
+    with pytest.raises(loop.LoopError, match="p2c2: chop1 at 1.200 V, chop2 at 0.000 V, not the levels of p2c2"):
+        model.read_amplifiers(copy_raw(tmp_path, "chop2_op.raw", swap_choppers))
 
 
 def test_amplifiers_refuse_a_missing_raw(tmp_path):
