@@ -69,8 +69,8 @@ xm7n outn cmo vdd vdd sg13_lv_pmos w=60u l=1.5u ng=10
 
 * miller compensation behind the output chopper
 * about 3.1 kOhm, above 1/gm of xm6p, puts the zero in the left half plane near the output pole
-xrzp g6p zp vss rppd w=0.5u l=6u
-xrzn g6n zn vss rppd w=0.5u l=6u
+xrzp g6p zp vss rppd w=0.5u l=8.5u
+xrzn g6n zn vss rppd w=0.5u l=8.5u
 * 2.5 pF per side, at least 2 pF for the sampled op-amp noise, and scaled with the pair's gm
 * to hold the crossover and the phase margin of A3's hold phase
 xccp1 zp outp cap_cmim w=12.8u l=12.8u
