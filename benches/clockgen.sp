@@ -58,7 +58,7 @@ xa1p2n cm phi2 cm vss sg13_lv_nmos w=4u l=0.13u ng=8
 xa1p2p cm phi2_b cm vdd sg13_lv_pmos w=4u l=0.13u ng=8
 xa1c1 cm chop1 cm vss sg13_lv_nmos w=16u l=0.13u ng=6
 xa1c2 cm chop2 cm vss sg13_lv_nmos w=16u l=0.13u ng=6
-xa1in cm init cm vss sg13_lv_nmos w=8u l=0.13u ng=8
+xa1in cm init cm vss sg13_lv_nmos w=14u l=0.13u ng=8
 xa1ip cm init_b cm vdd sg13_lv_pmos w=1u l=0.13u ng=2
 xa2p1n cm phi1 cm vss sg13_lv_nmos w=4u l=0.13u ng=8
 xa2p1p cm phi1_b cm vdd sg13_lv_pmos w=4u l=0.13u ng=8
@@ -66,7 +66,7 @@ xa2p2n cm phi2 cm vss sg13_lv_nmos w=4u l=0.13u ng=8
 xa2p2p cm phi2_b cm vdd sg13_lv_pmos w=4u l=0.13u ng=8
 xa2c1 cm chop1 cm vss sg13_lv_nmos w=16u l=0.13u ng=6
 xa2c2 cm chop2 cm vss sg13_lv_nmos w=16u l=0.13u ng=6
-xa2in cm init cm vss sg13_lv_nmos w=8u l=0.13u ng=8
+xa2in cm init cm vss sg13_lv_nmos w=14u l=0.13u ng=8
 xa2ip cm init_b cm vdd sg13_lv_pmos w=1u l=0.13u ng=2
 xa3p1n cm phi1 cm vss sg13_lv_nmos w=4u l=0.13u ng=8
 xa3p1p cm phi1_b cm vdd sg13_lv_pmos w=4u l=0.13u ng=8
@@ -74,7 +74,7 @@ xa3p2n cm phi2 cm vss sg13_lv_nmos w=4u l=0.13u ng=8
 xa3p2p cm phi2_b cm vdd sg13_lv_pmos w=4u l=0.13u ng=8
 xa3c1 cm chop1 cm vss sg13_lv_nmos w=16u l=0.13u ng=6
 xa3c2 cm chop2 cm vss sg13_lv_nmos w=16u l=0.13u ng=6
-xa3in cm init cm vss sg13_lv_nmos w=8u l=0.13u ng=8
+xa3in cm init cm vss sg13_lv_nmos w=14u l=0.13u ng=8
 xa3ip cm init_b cm vdd sg13_lv_pmos w=1u l=0.13u ng=2
 
 * wire estimates as in rampf_filter, plus 40 fF on each init line

@@ -171,8 +171,8 @@ xionn outn init rx vss sg13_lv_nmos w=2u l=0.13u
 xionp outn init_b rx vdd sg13_lv_pmos w=2u l=0.13u
 xiip inp init vcm vss sg13_lv_nmos w=0.5u l=0.13u
 xiin inn init vcm vss sg13_lv_nmos w=0.5u l=0.13u
-xig6p g6p init vrep vss sg13_lv_nmos w=1u l=0.13u
-xig6n g6n init vrep vss sg13_lv_nmos w=1u l=0.13u
+xig6p g6p init vrep vss sg13_lv_nmos w=4u l=0.13u
+xig6n g6n init vrep vss sg13_lv_nmos w=4u l=0.13u
 xic1n cm1 init vbn1 vss sg13_lv_nmos w=0.5u l=0.13u
 xic1p cm1 init_b vbn1 vdd sg13_lv_pmos w=0.5u l=0.13u
 xicon cmo init ibias vss sg13_lv_nmos w=0.5u l=0.13u
