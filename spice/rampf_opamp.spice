@@ -88,7 +88,7 @@ xci4 inn chop2 gp vss sg13_lv_nmos w=2u l=0.13u
 
 * output chopper
 * 6u in two fingers, about 2.2 kOhm at slow, so a large step no longer slews the miller node
-* through it for long. Its pole with the 0.1 pF on each first-stage drain is near 0.7 GHz.
+* through it for long. Its pole with the 0.11 pF on each first-stage drain is at 0.66 GHz.
 xco1 d1a chop1 g6p vss sg13_lv_nmos w=6u l=0.13u ng=2
 xco2 d1b chop1 g6n vss sg13_lv_nmos w=6u l=0.13u ng=2
 xco3 d1b chop2 g6p vss sg13_lv_nmos w=6u l=0.13u ng=2
