@@ -43,4 +43,4 @@ Each row is one attempt, read in replays of opamp_loop reduced to the phi1 and p
      - 63.6 dB
      - worst cm1 margin 90.0 degrees, positive loop 0.52
 
-The kept set is the 128u by 0.8u pair with its 32u by 0.8u quarter copy in the load reference, 12u by 6u loads with a 3u by 6u reference finger, 60u by 1.5u output sources with a 6u by 1.5u servo replica source, and 2.5 pF Miller capacitors per side. The wide pair works deep in weak inversion, so its gm/id rises by half, and its source-gate voltage falls by 60 mV at the slow corner, which gives the tail the headroom that keeps the positive loop small. The Miller capacitors grow with the pair's gm to hold the crossover of A3's hold phase. Its figures at the corners and crossings are given in Crossings.
+The kept set is the 128u by 0.8u pair with its 32u by 0.8u quarter copy in the load reference, 12u by 6u loads with a 3u by 6u reference finger, 60u by 1.5u output sources with a 6u by 1.5u servo replica source, and 2.5 pF Miller capacitors per side. The wide pair works deep in weak inversion, so its gm/id rises by half, and its source-gate voltage falls by 60 mV at the slow corner, which gives the tail the headroom that keeps the positive loop small. The Miller capacitors grow with the pair's gm to hold the crossover of A3's hold phase. The gate area of the loads on cm1 was held to at most 2.25 times that of the earlier 8u by 4u loads, and 12u by 6u was the best of the sizes tried within that bound at the fast corner. Its figures at the corners and crossings are given in Crossings.
