@@ -261,6 +261,8 @@ Every op-amp figure meets its row and the design targets at every crossing: DC g
 
 The common-mode margin at slow_fast_passives is 88.5 degrees, below the slow corner's 90.0 degrees. The same crossing gave 86.9 degrees with the first op-amp, so it was always the lowest case, and it is far above the 60 degree row. Settling at slow_hot takes 181.6 ns, longer than the 160.4 ns of the slow corner, because the GBW of A3 falls to 8.2 MHz at 85 C. The 200 ns row applies at the slow corner alone, and the crossing stays inside it. The tgate's largest on-resistance is 3.48 kOhm at slow_fast_passives, below the 5 kOhm of the architecture's switch budget.
 
+The op-amp figures above predate the wider output chopper and the longer nulling resistors (A3's step slewing through the output chopper). With those, the slow_hot crossing was run again on the extracted op-amp. opamp_settle gives 128.51 ns at commit 4cad323, and opamp_loop gives 64.28 dB of DC gain, 78.7 degrees of phase margin and 96.5 degrees of common-mode margin at commit 12e9cb9, whose op-amp differs only in its init ties (``signoff sim benches/crossings.toml opamp_settle --corner slow_hot --samples 0`` and the same for opamp_loop). The other crossings were not run again.
+
 The filter_offset run at fast_slow_passives stopped at 3.256 us on 'timestep too small' (trouble with node rst_n) at the deck's reltol of 5e-4, the known whole-filter stop. Its run folder was copied, the deck's reltol changed to 1e-4, and the deck replayed with ``ngspice -b run.sp`` and the kit's .spiceinit with ``set num_threads=1``. The post script of the bench then read the start-up from that replay (``SIGNOFF_DIR=build/scratch/fsp SIGNOFF_VDD=1.32 python3 benches/filter_offset.py``), which completed without a stop in 274 s of CPU time.
 
 Generator
