@@ -1,7 +1,7 @@
 Op-amp layout
 =============
 
-rampf_opamp is drawn by a klayout.db script that places the SG13G2 PCells and draws every wire itself. ``make layout`` writes the GDS into the build folder and ``make plot`` renders the picture below. The cell is 160 um wide and 147 um tall, and is symmetric about a vertical axis, with the p side of every differential pair on the left.
+rampf_opamp is drawn by a klayout.db script that places the SG13G2 PCells and draws every wire itself. ``make layout`` writes the GDS into the build folder and ``make plot`` renders the picture below. The cell is 160 um wide and 151 um tall, and is symmetric about a vertical axis, with the p side of every differential pair on the left.
 
 .. image:: rampf_opamp_layout.png
 
@@ -24,7 +24,7 @@ The core is a stack of device rows, read from the top:
    * - Loads
      - xm3 and xm4 as ABBA with shorted dummies, centred on the axis, xm3r beside them
    * - Output chopper
-     - two mirrored chains (g6p, d1a, g6n and g6p, d1b, g6n) facing the load drains, the servo diodes and the reference resistor xrr beside them
+     - two mirrored chains of two-finger devices (d1a, g6p, d1a, g6n, d1a and the same with d1b) facing the load drains, the servo diodes and the reference resistor xrr beside them
    * - Second stage
      - xm6p and xm6n mirrored, the nulling resistors xrzp and xrzn at the outer ends
    * - Switches, two rows
@@ -48,7 +48,7 @@ The device sizes stand in one table at the top of the script, in the schematic's
 Extracted capacitance
 ---------------------
 
-The figures below are the wiring capacitance of the capacitance-only extraction, summed over every coupling of the net, from ``make extract`` on this layout (build/extracted/rampf_opamp.spice, before the fingers are merged). The schematic carries no wire estimate inside the op-amp. The networks carry 25 fF on each summing node for the wiring outside it.
+The figures below are the wiring capacitance of the capacitance-only extraction, summed over every coupling of the net, from ``make extract`` at commit c3c6d90 (build/extracted/rampf_opamp.spice, before the fingers are merged), the layout that the sign-off run below passed. The schematic carries no wire estimate inside the op-amp. The networks carry 25 fF on each summing node for the wiring outside it.
 
 .. list-table::
    :header-rows: 1
@@ -59,15 +59,15 @@ The figures below are the wiring capacitance of the capacitance-only extraction,
      - Largest couplings (fF)
    * - d1a
      - none
-     - 31.2
-     - ts 10.4, d1b 6.3, gp 4.4
+     - 34.2
+     - ts 10.4, d1b 6.7, vss 4.6
    * - d1b
      - none
-     - 29.9
-     - ts 12.2, d1a 6.3, gn 4.3
+     - 33.1
+     - ts 12.3, d1a 6.7, gn 4.3
    * - gp
      - none
-     - 55.6
+     - 55.7
      - ts 26.8, gn 13.3, d1a 4.4
    * - gn
      - none
@@ -75,12 +75,12 @@ The figures below are the wiring capacitance of the capacitance-only extraction,
      - ts 25.3, gp 13.3, vss 5.4
    * - g6p
      - none
-     - 31.2
-     - vss 14.3, r1ap 2.3, outp 2.0
+     - 33.3
+     - vss 14.2, r1ap 2.3, outp 2.0
    * - g6n
      - none
-     - 30.1
-     - vss 13.9, r1an 2.3, outn 2.0
+     - 32.0
+     - vss 14.0, r1an 2.3, outn 2.0
    * - inp
      - none (25 in the network)
      - 3.6
@@ -91,19 +91,19 @@ The figures below are the wiring capacitance of the capacitance-only extraction,
      - vss 1.1, gn 1.0, gp 0.7
    * - outp
      - none (2 pF load on A3)
-     - 92.0
-     - vss 35.3, zp 22.4, vdd 14.5
+     - 92.3
+     - vss 35.4, zp 22.4, vdd 14.8
    * - outn
      - none (2 pF load on A3)
-     - 91.7
-     - vss 33.2, zn 22.4, vdd 12.6
+     - 92.2
+     - vss 33.4, zn 22.4, vdd 12.8
 
-The whole cell has 1270 fF of extracted wiring capacitance. Among the nets above, the outputs carry the most, mainly to vss and the Miller plates. gp and gn carry 56 fF each, less than the gate capacitance of the wide input pair itself.
+The whole cell has 1289 fF of extracted wiring capacitance. Among the nets above, the outputs carry the most, mainly to vss and the Miller plates. gp and gn carry 56 fF each, less than the gate capacitance of the wide input pair itself.
 
 DC gain
 -------
 
-The configuration of the drawn op-amp runs the DC-gain deck under the bench name opamp_loop. It takes A3 with both networks, A1, A2 and the real bias block through fourteen clocked periods, freezes phi1 and chop1 (A3's hold phase), holds every capacitor-only node at its clocked level and reads the gain from one AC run. It prints no gain while either common mode of A3 is more than 5 mV from vcm.
+The configuration of the drawn op-amp runs the DC-gain deck under the bench name opamp_loop. It takes A3 with both networks, A1, A2 and the real bias block through fourteen clocked periods, freezes phi1 and chop1 (A3's hold phase), holds every capacitor-only node at its clocked level and reads the gain from one AC run. It prints no gain unless every held node lies within 0.5 mV of its clocked value and every phase and chopper line at its frozen level.
 
 .. list-table::
    :header-rows: 1
@@ -111,21 +111,21 @@ The configuration of the drawn op-amp runs the DC-gain deck under the bench name
    * - Corner
      - Schematic (dB)
      - Extracted (dB)
-     - Input / output common mode, extracted (mV)
+     - Input / output common mode of A3, extracted (mV)
    * - tt
      - 66.32
      - 66.39
-     - 3.81 / 4.11
+     - 3.84 / 4.11
    * - slow
      - 66.71
      - 66.77
-     - 4.48 / 4.66
+     - 4.56 / 4.71
    * - fast
      - 65.52
      - 65.59
-     - 2.74 / 2.79
+     - 2.79 / 2.80
 
-The extracted column comes from the .ci/run of commit f73383b, whose ``signoff run signoff/opamp.toml`` ended in SIGNOFF PASS, and the schematic column from ``signoff sim signoff/opamp.toml opamp_loop --schematic`` of the same decks. The common modes sit closer to the 5 mV check than on the schematic, because the clock wiring still couples into the bias and CMFB reference nets (see Filter offset from one-sided clock spines). The specification asks for at least 60 dB.
+The extracted column comes from ``signoff run signoff/opamp.toml`` at commit c3c6d90, which ended in SIGNOFF PASS, and the schematic column from ``signoff sim signoff/opamp.toml opamp_loop --schematic --corner tt,slow,fast`` at the same commit. The common modes are printed for the record. They sit further from vcm than on the schematic (1.8 to 2.0 mV at slow), because the clock wiring still couples into the bias and CMFB reference nets (see Filter offset from one-sided clock spines). The specification asks for at least 60 dB.
 
 Planted fault
 -------------
