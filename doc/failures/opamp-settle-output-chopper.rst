@@ -146,4 +146,4 @@ Three offset seeds at slow (``signoff sim signoff/rampf.toml filter_offset --cor
      - -0.674, 0.389, -0.346
      - -1.843 to 1.422
 
-The seeds do not draw the same mismatch on different extractions, because each device's draw follows its place in the netlist, and every change of the layout renumbers the devices. The last row replays the kept runs with the old sizes written into the same netlist, so both rows draw the same mismatch, and the kept op-amp is then no worse than the old sizes (0.05 mV at most per seed). The ten-seed offset row is left to the whole sign-off run. One of these replays (the ties at 1u, seed 2) stopped with 'timestep too small' at 5.0 us and gave no figure.
+The seeds do not draw the same mismatch on different extractions. With the 4u ties written into the netlist of commit 12e9cb9, seeds 1 and 3 gave -0.499 and 0.071 mV, against -0.629 and -0.371 mV from the kept op-amp's own extraction. The draws most likely follow the order of the devices, which every change of the layout renumbers. The last row replays the kept runs with the old sizes written into the same netlist, so both rows draw the same mismatch, and the kept op-amp is then no worse than the old sizes (0.05 mV at most per seed). The ten-seed offset row is left to the whole sign-off run. One of these replays (the ties at 1u, seed 2) stopped with 'timestep too small' at 5.0 us and gave no figure.
