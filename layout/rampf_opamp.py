@@ -31,18 +31,18 @@ SIZES = {
     "xm6n": ("nmos", "20u", "2u", 10),
     "xm7p": ("pmos", "60u", "1.5u", 10),
     "xm7n": ("pmos", "60u", "1.5u", 10),
-    "xrzp": ("rppd", "0.5u", "6u"),
-    "xrzn": ("rppd", "0.5u", "6u"),
+    "xrzp": ("rppd", "0.5u", "8.5u"),
+    "xrzn": ("rppd", "0.5u", "8.5u"),
     "xccp": ("cmim", "12.8u", "12.8u", 10),
     "xccn": ("cmim", "12.8u", "12.8u", 10),
     "xci1": ("nmos", "2u", "0.13u", 1),
     "xci2": ("nmos", "2u", "0.13u", 1),
     "xci3": ("nmos", "2u", "0.13u", 1),
     "xci4": ("nmos", "2u", "0.13u", 1),
-    "xco1": ("nmos", "2u", "0.13u", 1),
-    "xco2": ("nmos", "2u", "0.13u", 1),
-    "xco3": ("nmos", "2u", "0.13u", 1),
-    "xco4": ("nmos", "2u", "0.13u", 1),
+    "xco1": ("nmos", "6u", "0.13u", 2),
+    "xco2": ("nmos", "6u", "0.13u", 2),
+    "xco3": ("nmos", "6u", "0.13u", 2),
+    "xco4": ("nmos", "6u", "0.13u", 2),
     "xcs1p": ("cmim", "12.8u", "12.8u", 1),
     "xcs1n": ("cmim", "12.8u", "12.8u", 1),
     "xcr1p": ("cmim", "12.8u", "12.8u", 1),
@@ -88,8 +88,8 @@ SIZES = {
     "xionp": ("pmos", "2u", "0.13u", 1),
     "xiip": ("nmos", "0.5u", "0.13u", 1),
     "xiin": ("nmos", "0.5u", "0.13u", 1),
-    "xig6p": ("nmos", "1u", "0.13u", 1),
-    "xig6n": ("nmos", "1u", "0.13u", 1),
+    "xig6p": ("nmos", "4u", "0.13u", 1),
+    "xig6n": ("nmos", "4u", "0.13u", 1),
     "xic1n": ("nmos", "0.5u", "0.13u", 1),
     "xic1p": ("pmos", "0.5u", "0.13u", 1),
     "xicon": ("nmos", "0.5u", "0.13u", 1),
@@ -121,8 +121,10 @@ PTAP = 0.78
 # net classes for spacing
 SHIELDED = {"gp", "gn", "inp", "inn", "d1a", "d1b", "g6p", "g6n"}
 CLOCKS = {"phi1", "phi1_b", "phi2", "phi2_b", "chop1", "chop1_b", "chop2", "chop2_b", "init", "init_b"}
+# vbn1 keeps 2 um too, because its spine beside cm1 and rx moved the held input common mode of A2 by 0.3 mV
 CLEARANCE = {"gp": 2.0, "gn": 2.0, "inp": 2.0, "inn": 2.0, "d1a": 2.0, "d1b": 2.0, "g6p": 2.0, "g6n": 2.0,
-             "r1ap": 1.5, "r1an": 1.5, "r1bp": 1.5, "r1bn": 1.5, "roap": 1.5, "roan": 1.5, "robp": 1.5, "robn": 1.5}
+             "r1ap": 1.5, "r1an": 1.5, "r1bp": 1.5, "r1bn": 1.5, "roap": 1.5, "roan": 1.5, "robp": 1.5, "robn": 1.5,
+             "vbn1": 2.0}
 PAIRS = [("gp", "gn"), ("inp", "inn"), ("d1a", "d1b"), ("g6p", "g6n"), ("zp", "zn"), ("outp", "outn"),
          ("r1ap", "r1an"), ("r1bp", "r1bn"), ("roap", "roan"), ("robp", "robn")]
 
@@ -379,12 +381,12 @@ def common_centroid(first, second, letters, dummy, rows=1):
 
 
 def chain(names, gates, diffs):
-    """Single-finger devices of one size sharing their diffusions."""
+    """Devices of one size sharing their diffusions, one gate for each finger."""
     sizes = {SIZES[name] for name in names}
     assert len(sizes) == 1, f"{names} differ in size"
     model, width, length, ng = sizes.pop()
-    assert ng == 1
-    return Mos(model, micron(width), micron(length), gates, diffs)
+    assert len(gates) == ng * len(names), f"{names}: {len(gates)} gates for {ng} fingers each"
+    return Mos(model, micron(width) / ng, micron(length), gates, diffs)
 
 
 # rows, bands, rings and channels
@@ -545,8 +547,9 @@ def build_rows():
     row_f = Row("loads", 1, [[device("xm3r", "vbn1d", "vbn1", "vss"), Gap(GAP), loads]], anchor=(2, 2))
 
     # output chopper beside the load drains, servo diodes and the reference resistor
-    chopper_a = chain(["xco1", "xco4"], ["chop1", "chop2"], ["g6p", "d1a", "g6n"])
-    chopper_b = chain(["xco3", "xco2"], ["chop2", "chop1"], ["g6p", "d1b", "g6n"])
+    # d1a and d1b take the ends of their chains, so g6p and g6n get equal inner diffusions
+    chopper_a = chain(["xco1", "xco4"], ["chop1", "chop1", "chop2", "chop2"], ["d1a", "g6p", "d1a", "g6n", "d1a"])
+    chopper_b = chain(["xco3", "xco2"], ["chop2", "chop2", "chop1", "chop1"], ["d1b", "g6p", "d1b", "g6n", "d1b"])
     row_g = Row("output_chopper", -1, [[Resistor("xrr", "vbn1", "vbn1d", 1, 1), Gap(GAP),
                                         device("xmsc", "rd", "rd", "vss"), Gap(GAP),
                                         device("xm6r", "rx", "vrep", "vss", flip=True), Gap(GAP),
