@@ -1,7 +1,7 @@
 PYTHON ?= python3
 CONFIG := signoff/rampf.toml
 
-.PHONY: test pytest signoff clockgen-check tone networks layout extract plot plots model logic flow records model-thd model-response clean
+.PHONY: test pytest signoff clockgen-check tone results networks layout extract plot plots model logic flow records model-thd model-response clean
 
 test: pytest extract clockgen-check signoff
 
@@ -53,6 +53,10 @@ plot: layout
 RUN ?= build/signoff/rampf
 plots:
 	$(PYTHON) doc/plots.py $(RUN) $(if $(MODEL),--model $(MODEL))
+
+# the datasheet's results table from a sign-off run folder, as reStructuredText
+results:
+	$(PYTHON) doc/results.py $(RUN)
 
 MODEL_SOURCES := model/rampf_model_bench.sv model/rampf_model.sv rtl/rampf_sequencer.sv
 

@@ -31,13 +31,15 @@ def read_report(folder):
         raise ResultsError(f"{path}: no such file")
     try:
         report = json.loads(path.read_text())
-        items = report["checks"]["spec"]["items"]
-        rows = [item for item in items if item["name"] != "corners"]
-        for item in rows:
-            item["name"], item["status"], item["text"]
+        items = {item["name"]: item["text"] for item in report["checks"]["spec"]["items"]}
+        # stretch rows have a figure but no judged item
+        rows = [{"name": key[len("spec."):], "value": float(figure), "text": items.get(key[len("spec."):])}
+                for key, figure in report["figures"].items() if key.startswith("spec.")]
         report["verdict"], report["name"], report["version"], report["inputs"]
-    except (ValueError, KeyError, TypeError) as error:
+    except (ValueError, KeyError, TypeError, AttributeError) as error:
         raise ResultsError(f"{path}: unreadable report ({type(error).__name__}: {error})") from error
+    if not rows:
+        raise ResultsError(f"{path}: no row figures")
     return report, rows
 
 
@@ -101,8 +103,9 @@ def join(report_rows, table_rows, values):
         raise ResultsError(f"the report holds {len(report_rows)} rows and spec/table.md {len(table_rows)}")
     joined = []
     for item, line in zip(report_rows, table_rows):
-        if line["Worst"] and not same_figure(item["text"], line["Worst"]):
-            raise ResultsError(f"row {item['name']}: the report reads {item['text']!r}, the table {line['Worst']}")
+        printed = item["text"] if item["text"] is not None else repr(item["value"])
+        if not same_figure(printed, line["Worst"]) or not same_figure(repr(item["value"]), line["Worst"]):
+            raise ResultsError(f"row {item['name']}: the report reads {printed!r}, the table {line['Worst']}")
         joined.append({"name": item["name"], "line": line, "figures": values.get(item["name"])})
     unknown = set(values) - {row["name"] for row in joined}
     if unknown:

@@ -17,6 +17,7 @@ TABLE = """| Row | Limit | Worst | Unit | Where | Least | Greatest | Status |
 | Gain at 100 kHz | at least -3.5, at most -2.5 | -3.07 | dB | fast | -3.07 | -3.0 | met |
 | Offset over seeds | at least -2, at most 2 | -1.4021 | mV | slow, 3sigma of 3 samples | -1.4021 | 0.61 | met |
 | Settling | at most 200 | 157.54 | ns | slow | 157.54 | 157.54 | met |
+| Noise, an estimate | at most 250 | 181.52 | uVrms | fast | 137.34 | 181.52 | met (stretch) |
 """
 
 VALUES = """row,where,value,unit,netlist
@@ -26,6 +27,9 @@ gain,fast,-3.0702,dB,schematic
 offset,"slow, 3sigma of 3 samples",0.6100,mV,schematic
 offset,"slow, 3sigma of 3 samples",-1.4021,mV,schematic
 settle,slow,157.54,ns,layout
+noise,tt,158.19,uVrms,schematic
+noise,fast,181.52,uVrms,schematic
+noise,slow,137.34,uVrms,schematic
 """
 
 
@@ -35,7 +39,9 @@ def report(inputs):
              {"name": "settle", "status": "pass", "text": "157.54 ns (at most 200) at slow"},
              {"name": "corners", "status": "pass", "text": "tt, slow, fast"}]
     return {"version": "1.6c", "name": "rampf", "top": None, "verdict": "PASS", "release": False, "not_run": [],
-            "figures": {}, "checks": {"spec": {"status": "pass", "items": items}}, "inputs": inputs}
+            "figures": {"spec.gain": -3.0702, "spec.offset": -1.402127, "spec.settle": 157.54, "spec.noise": 181.52,
+                        "rampf_opamp.area_um2": 24100.987},
+            "checks": {"spec": {"status": "pass", "items": items}}, "inputs": inputs}
 
 
 @pytest.fixture
@@ -77,13 +83,15 @@ def test_figures_land_in_their_corners(project, capsys):
     root, folder = project
     status, out, _ = render(root, folder, capsys)
     assert status == 0
-    header, gain, offset, settle = table_rows(out)
+    header, gain, offset, settle, noise = table_rows(out)
     assert header == ["Row", "Limit", "tt", "slow", "fast", "Netlist", "Status"]
     assert gain == ["Gain at 100 kHz (gain)", "at least -3.5, at most -2.5 dB", "-3.017 dB", "-3.001 dB",
                     "-3.07 dB", "schematic", "met"]
     # two sampled bounds, given high first, read low to high
     assert offset[2:5] == ["", "-1.402 to 0.61 mV", ""]
     assert settle[1:6] == ["at most 200 ns", "", "157.5 ns", "", "layout"]
+    # a stretch row has a figure but no judged item
+    assert noise[1:] == ["at most 250 uVrms", "158.2 uVrms", "137.3 uVrms", "181.5 uVrms", "schematic", "met (stretch)"]
 
 
 def test_output_names_the_folder_and_the_commit(project, capsys):
@@ -111,6 +119,8 @@ def test_missing_file_fails(project, capsys, name):
     ("spec/values.csv", lambda text: text.replace("157.54", "fast"), "no number"),
     ("spec/values.csv", lambda text: text.replace("row,where", "row,place"), "columns"),
     ("spec/values.csv", lambda text: text.replace("settle,", "settling,"), "rows that the report does not"),
+    ("report.json", lambda text: text.replace('"spec.noise": 181.52', '"spec.noise": 18.152'), "the table"),
+    ("report.json", lambda text: text.replace('"spec.noise": 181.52, ', ''), "rows and spec/table.md"),
     ("spec/table.md", lambda text: text.replace("| Limit |", "| Bound |"), "not a table"),
     ("spec/table.md", lambda text: text.replace("| met |\n| Settling", "|\n| Settling"), "cells"),
     # the table's rows in another order than the report's
