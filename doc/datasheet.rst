@@ -97,11 +97,12 @@ Reset must be asserted while the supply comes up. The testbenches ramp the suppl
 Results
 -------
 
-The figures below were printed by the .ci/run of commit 5aa0b55 (spec/values.csv of its signoff run of signoff/rampf.toml, which ended in SIGNOFF PASS). Limits are the specification's. Only rampf_opamp is drawn, so every testbench that places it simulates its capacitance extraction, while the generator, the bias block and the two switch cells are schematics. Those figures are marked extracted op-amp here. signoff labels them schematic, because the configuration is of kind models and four of its five cells are not drawn. switch_ron places no op-amp, and its figure is schematic. The model's figures come from the real-number model, with each op-amp's DC gain, GBW and offset and the phase lengths measured on transistors at the same corner by the model bench, which also runs the transistor filter for model_agreement.
+The results come from the .ci/run of commit 247faff on a clean clone, which ended in SIGNOFF PASS for the filter and for the drawn op-amp. Limits are the specification's. Only rampf_opamp is drawn, so every testbench that places it simulates its capacitance extraction, while the generator, the bias block and the two switch cells are schematics. signoff labels these figures schematic, because the configuration is of kind models and four of its five cells are not drawn, and the text below calls them extracted op-amp. switch_ron places no op-amp, and its figure is schematic. The model's figures come from the real-number model, with each op-amp's DC gain, GBW, offset and hold change, the capacitors and the phase lengths measured at the same corner by the model bench, which also runs the transistor filter for model_agreement. The table is rendered by ``make results RUN=build/signoff/rampf`` from that run's folder, and the offset row gives the bounds of mean and 3 sigma over ten seeds.
+
+Rendered by doc/results.py from build/signoff/rampf, the signoff 1.6c run of rampf, which ended in SIGNOFF PASS, at commit 247faff (22 tracked inputs of the run match that commit). Limits, figures and statuses are signoff's.
 
 .. list-table::
    :header-rows: 1
-   :widths: 28 16 10 10 10 14 12
 
    * - Row
      - Limit
@@ -110,154 +111,178 @@ The figures below were printed by the .ci/run of commit 5aa0b55 (spec/values.csv
      - fast
      - Netlist
      - Status
-   * - Passband gain, 100 kHz against 20 kHz (passband_gain, function_typical)
-     - -3.5 to -2.5 dB
-     - -3.02 dB
-     - -3.00 dB
-     - -3.07 dB
-     - extracted op-amp
-     - met
-   * - THD, 0.5 Vpp at 20 kHz (thd)
-     - at most -50 dB
-     - -62.3 dB
-     - -63.5 dB
-     - -61.4 dB
-     - extracted op-amp
-     - met
-   * - Supply power with clocking and bias (power)
-     - at most 1.0 mW
-     - 0.61 mW
+   * - Passband gain at 100 kHz relative to 20 kHz, transistors with the extracted op-amp (passband_gain)
+     - at least -3.5, at most -2.5 dB
+     - -2.985 dB
+     - -2.954 dB
+     - -3.05 dB
+     - schematic
+     - met on the schematic
+   * - Whole filter on transistors at the typical corner, gain at 100 kHz relative to 20 kHz (function_typical)
+     - at least -3.5, at most -2.5 dB
+     - -2.985 dB
      -
-     -
-     - extracted op-amp
-     - met
-   * - Start-up (startup)
-     - at most 10 us
-     - 3.25 us
-     - 3.76 us
-     - 2.75 us
-     - extracted op-amp
-     - met
-   * - Output offset, mean -/+ 3 sigma over ten seeds (offset)
-     - within +/- 2 mV
-     - -1.06 to 0.28 mV
-     - -1.40 to 0.61 mV
-     - -1.06 to 0.43 mV
-     - extracted op-amp
-     - met
-   * - Op-amp DC gain, worst of twelve cases (opamp_gain)
-     - at least 60 dB
-     - 66.3 dB
-     - 66.6 dB
-     - 65.5 dB
-     - extracted op-amp
-     - met
-   * - Op-amp phase margin (opamp_pm)
-     - at least 60 deg
-     - 71.8 deg
-     - 78.9 deg
-     - 66.8 deg
-     - extracted op-amp
-     - met
-   * - Common-mode feedback phase margin (cmfb_pm)
-     - at least 60 deg
-     - 96.7 deg
-     - 89.9 deg
-     - 96.9 deg
-     - extracted op-amp
-     - met
-   * - Op-amp settling to 0.1% after a 0.4 V step (opamp_settle)
-     - at most 200 ns
-     -
-     - 159 ns
-     -
-     - extracted op-amp
-     - met
-   * - Output noise, 1 to 100 kHz, an estimate (noise)
-     - below 250 uVrms (stretch)
-     - 156 uVrms
-     - 133 uVrms
-     - 180 uVrms
-     - extracted op-amp
-     - met, estimate
-   * - Largest tgate on-resistance (switch_ron)
-     - shown (stretch)
-     -
-     - 3.48 kOhm
      -
      - schematic
-     - printed
-   * - Model gain at 100 kHz less the transistor gain (model_agreement)
-     - within +/- 0.3 dB
-     - -0.04 dB
-     - 0.14 dB
-     - -0.25 dB
-     - model and extracted op-amp
-     - met
-   * - Group delay variation up to 80 kHz (group_delay)
-     - at most 1 us (stretch)
-     - 0.40 us
-     - 0.40 us
-     - 0.40 us
-     - model
-     - met
-   * - Attenuation at 400 kHz against 20 kHz (attenuation_400k)
-     - shown (stretch)
-     - 26.4 dB
-     - 26.4 dB
-     - 26.4 dB
-     - model
-     - printed
-   * - Sequencer testbench failures (logic_bench)
-     - none
+     - met on the schematic
+   * - THD of a 0.5 Vpp differential 20 kHz tone, one coherent period after 10 us (thd)
+     - at most -50 dB
+     - -62.34 dB
+     - -64.23 dB
+     - -61.37 dB
+     - schematic
+     - met on the schematic
+   * - Supply power with clocking and bias (power)
+     - at most 1 mW
+     - 0.6104 mW
+     -
+     -
+     - schematic
+     - met on the schematic
+   * - Start-up from a supply ramp until every op-amp output common mode has settled (startup)
+     - at most 10 us
+     - 3.254 us
+     - 3.756 us
+     - 2.753 us
+     - schematic
+     - met on the schematic
+   * - Untrimmed differential output offset, mean and 3 sigma over ten fixed seeds (offset)
+     - at least -2, at most 2 mV
+     - -1.402 to 1.258 mV
+     - -1.47 to 1.156 mV
+     - -1.418 to 1.287 mV
+     - schematic
+     - met on the schematic
+   * - Op-amp DC gain with its switched-capacitor load (opamp_gain)
+     - at least 60 dB
+     - 66.26 dB
+     - 66.63 dB
+     - 65.51 dB
+     - schematic
+     - met on the schematic
+   * - Op-amp differential loop phase margin with its switched-capacitor load (opamp_pm)
+     - at least 60 deg
+     - 79 deg
+     - 88.7 deg
+     - 72.4 deg
+     - schematic
+     - met on the schematic
+   * - Worse phase margin of the two common-mode feedback loops (cmfb_pm)
+     - at least 60 deg
+     - 98.04 deg
+     - 91.94 deg
+     - 97.91 deg
+     - schematic
+     - met on the schematic
+   * - Settling to 0.1% of its own final value after a 0.4 V differential step, last-stage load (opamp_settle)
+     - at most 200 ns
+     -
+     - 137.2 ns
+     -
+     - schematic
+     - met on the schematic
+   * - Model gain at 100 kHz less the transistor gain at 100 kHz (model_agreement)
+     - at least -0.3, at most 0.3 dB
+     - 0.0177 dB
+     - 0.0093 dB
+     - 0.0214 dB
+     - schematic
+     - met on the schematic
+   * - In-band group delay variation up to 80 kHz, from the model (group_delay)
+     - at most 1 us
+     - 0.3906 us
+     - 0.3818 us
+     - 0.4083 us
+     - schematic
+     - met on the schematic (stretch)
+   * - Attenuation at 400 kHz relative to 20 kHz, from the model (attenuation_400k)
+     - no limit dB
+     - 26.22 dB
+     - 26.04 dB
+     - 26.5 dB
+     - schematic
+     - measured on the schematic (stretch)
+   * - Integrated output noise from 1 to 100 kHz, an estimate from .noise in each clock phase (noise)
+     - at most 250 uVrms
+     - 158.2 uVrms
+     - 137.3 uVrms
+     - 181.5 uVrms
+     - schematic
+     - met on the schematic (stretch)
+   * - Largest complementary switch on-resistance over the signal range (switch_ron)
+     - no limit kOhm
+     -
+     - 3.484 kOhm
+     -
+     - schematic
+     - measured on the schematic (stretch)
+   * - Failed checks of the sequencer's self-checking bench and reset test, unknown outputs included (logic_bench)
+     - at most 0
      - 0
      -
      -
-     - RTL and model
+     - configured
      - met
-   * - Routing violations, setup and hold slack (flow_routing, flow_setup, flow_hold)
-     - none, at least 0 ns
-     - 0, 148.7 ns, 0.20 ns
+   * - Routing violations after the stock OpenROAD flow (flow_routing)
+     - at most 0
+     - 0
      -
      -
-     - stock flow, slow and fast Liberty with a 5% derate
+     - configured
+     - met
+   * - Worst setup slack over the slow and fast corners with a 5% derate (flow_setup)
+     - at least 0 ns
+     - 148.7 ns
+     -
+     -
+     - configured
+     - met
+   * - Worst hold slack over the slow and fast corners with a 5% derate (flow_hold)
+     - at least 0 ns
+     - 0.2 ns
+     -
+     -
+     - configured
      - met
 
-At the fast corner the transistors sit 0.23 dB above the model with ideal op-amps at 100 kHz (-2.95 dB against -3.17 dB), while the measured op-amps move the model by only 0.02 dB, so model_agreement keeps 0.05 dB of margin there. The shift follows the transistors, not the capacitors. The model bench's 25 us transistor run, repeated with one condition changed at a time from a scratch configuration (``signoff sim`` with its own corners, extracted op-amp), gives these 100 kHz gains: -3.158 dB at tt, -3.091 dB at tt and 85 C, -3.017 dB at ff, 1.32 V and 27 C, -2.948 dB at the fast corner and -2.971 dB at the fast corner with typical capacitors. Faster and hotter transistors raise the gain, and the capacitor corner moves it by 0.02 dB. The model has ideal switches, so it carries no such term, and which switch or op-amp effect sets it has not been traced. The logic and flow figures come from runs with no process corner: the sequencer's testbench in Icarus, and the stock flow, which times its own slow and fast Liberty corners.
+The model bench reads the transistor filter's absolute gain at 100 kHz as -3.33 dB at tt, -3.53 dB at slow and -3.09 dB at fast (read at the fall of phi1, where the next stage samples). With ideal op-amps the model gives -3.17 dB at every corner. Most of the spread comes from the chopper turn, which changes each op-amp's output over the hold phase by a fraction of itself (-0.28, -0.30 and -0.04% for A1, A2 and A3 at tt, -0.66 to -0.51% at slow and +0.22 to +0.32% at fast). The model bench measures that fraction in a step run at each corner and the model carries it, so model_agreement stays within 0.022 dB (Model gain off the transistors by a chopper term). The logic and flow figures come from runs with no process corner: the sequencer's testbench in Icarus, and the stock flow, which times its own slow and fast Liberty corners.
+
+The ten offset seeds draw their mismatch per device of the netlist, and the redrawn op-amp's extraction numbers its devices differently, so the same seeds draw differently from the signed-off build's (-1.40 to 0.61 mV at slow there). Run on both extractions, the same design moved by up to 0.44 mV per seed, while the old and new sizes on one extraction agree within 0.05 mV per seed (A3's step slewing through the output chopper). At slow the mean and 3 sigma reach 1.47 mV, over the 1.3 mV offset budget of the design and inside the 2 mV limit.
 
 The noise figure is an estimate. ngspice has no periodic noise analysis, so it is built from .noise runs in each frozen clock phase, as described in Output noise estimate. Start-up is read against each common mode's mean over the tone's last period, because the common modes ripple with the signal (Start-up longer than budgeted at the slow corner). The supply power printed by the same run is 0.52 mW at the slow corner and 0.70 mW at the fast corner, where no row applies. In the same run rampf_refswitch reaches at most 2.30 kOhm over VCM +/- 0.05 V at the slow corner (schematic).
 
-The drawn op-amp has its own configuration, signoff/opamp.toml, which ended in SIGNOFF PASS in the same .ci/run:
+The clock generator's intervals, chopper overlaps and phase order have budgets that no row of the specification carries. ``make clockgen-check`` runs the clockgen bench at tt, slow and fast and judges them, and in the same .ci/run it met all 18 budgets at each corner (schematic generator).
+
+The drawn op-amp has its own configuration, signoff/opamp.toml, which ended in SIGNOFF PASS in the same .ci/run. Its DRC ran the kit's KLayout rules with no violation, without the antenna rules, which signoff does not run, and without the density rules, which apply to a finished tile. LVS matched all 105 devices and 46 nets.
+
+Rendered by doc/results.py from build/signoff/opamp, the signoff 1.6c run of opamp, which ended in SIGNOFF PASS, at commit 247faff (10 tracked inputs of the run match that commit). Limits, figures and statuses are signoff's.
 
 .. list-table::
    :header-rows: 1
-   :widths: 40 20 20 20
 
-   * - Check
+   * - Row
+     - Limit
      - tt
      - slow
      - fast
-   * - DC gain, extracted, A3's hold phase (opamp_gain, at least 60 dB)
-     - 66.4 dB
-     - 66.8 dB
-     - 65.6 dB
-   * - DRC of rampf_opamp
-     - no violation
-     -
-     -
-   * - LVS of rampf_opamp
-     - 108 devices and 18 ports match
-     -
-     -
+     - Netlist
+     - Status
+   * - Op-amp DC gain with its switched-capacitor load, extracted (opamp_gain)
+     - at least 60 dB
+     - 66.39 dB
+     - 66.77 dB
+     - 65.59 dB
+     - layout
+     - met
 
 Plots
 -----
 
-The plots are made by ``make plots`` from a sign-off run folder (``RUN``, default build/signoff/rampf), with the model's response added when ``MODEL`` names its CSV file. Those below come from the run folder of the .ci/run of commit 5aa0b55, with the model's response record (doc/model_response.csv).
+The plots are made by ``make plots`` from a sign-off run folder (``RUN``, default build/signoff/rampf), with the model's response added when ``MODEL`` names its CSV file. Those below come from the run folder of the .ci/run of commit 247faff, with the model's response record (doc/model_response.csv).
 
 .. figure:: rampf_magnitude.png
 
-   Gain from input to output, over the whole band and in the passband. The line is derived from the quantised capacitor ratios by rampf/transfer.py, with no simulation. It gives -0.17 dB at 20 kHz and -3.17 dB at 100 kHz. The markers are the transistor gains of filter_tone at each corner (extracted op-amp), -0.14 dB and -3.16 dB at the typical corner. The dashed line is the real-number model with the op-amps measured at tt (Real-number model).
+   Gain from input to output, over the whole band and in the passband. The line is derived from the quantised capacitor ratios by rampf/transfer.py, with no simulation. It gives -0.17 dB at 20 kHz and -3.17 dB at 100 kHz. The markers are the transistor gains of filter_tone at each corner (extracted op-amp), -0.25 dB and -3.23 dB at the typical corner. The dashed line is the real-number model with the op-amps measured at tt (Real-number model).
 
 .. figure:: rampf_group_delay.png
 
@@ -273,4 +298,4 @@ The plots are made by ``make plots`` from a sign-off run folder (``RUN``, defaul
 
 .. figure:: rampf_opamp_layout.png
 
-   The drawn op-amp, 160 um by 147 um, made by ``make plot`` from the layout script (Op-amp layout).
+   The drawn op-amp, 160 um by 151 um, made by ``make plot`` from the layout script (Op-amp layout).

@@ -1,12 +1,12 @@
 Runs and CPU time
 =================
 
-.ci/run installs the packages, builds and extracts the op-amp layout, runs the Python tests, and then runs ``signoff run`` on signoff/rampf.toml and signoff/opamp.toml. Every ngspice run has one thread, and signoff runs as many at once as the machine has cores.
+.ci/run installs the packages, runs the Python tests, builds and extracts the op-amp layout, runs the generator check (``make clockgen-check``), and then runs ``signoff run`` on signoff/rampf.toml and signoff/opamp.toml. Every ngspice run has one thread, and signoff runs as many at once as the machine has cores.
 
 CPU time
 --------
 
-The figures come from the .ci/run of commit 5aa0b55 on a clean clone with an empty HOME, on an 8-core machine (``/usr/bin/time bash .ci/run``). It took 7592 s of user CPU time (126.5 minutes) and 20.6 minutes of wall time, and ended in SIGNOFF PASS for rampf and for opamp. The time of each item is the sum of the wall times of its single-threaded runs, taken from the run folders, which matches the CPU time to within the load of the machine.
+The figures come from the .ci/run of commit 247faff on a clean clone with an empty HOME, on an 8-core machine (``/usr/bin/time -v bash .ci/run``). It took 8274 s of user CPU time (137.9 minutes) and 23.9 minutes of wall time, and ended in SIGNOFF PASS for rampf and for opamp. The time of each item is the sum of the wall times of its single-threaded runs, taken from the run folders, which matches the CPU time to within the load of the machine.
 
 .. list-table::
    :header-rows: 1
@@ -17,60 +17,58 @@ The figures come from the .ci/run of commit 5aa0b55 on a clean clone with an emp
      - Time a run (s)
    * - filter_offset, extracted op-amp
      - 30
-     - 2898
-     - 97
+     - 3111
+     - 92 to 127
    * - filter_tone, extracted op-amp
      - 3
-     - 2592
-     - 838 to 880
-   * - model bench (op-amp figures, 25 us transistor filter, Verilator model)
+     - 2703
+     - 892 to 915
+   * - model bench (networks run, op-amp run, step run, 20 us transistor filter, Verilator model)
      - 3
-     - 883
-     - 284 to 301
+     - 874
+     - 286 to 296
    * - opamp_loop
      - 3
-     - 261
-     - 87
+     - 252
+     - 75 to 93
    * - noise
      - 3
-     - 195
-     - 65
+     - 172
+     - 52 to 61
    * - opamp_settle
      - 1
-     - 57
-     - 57
+     - 114
+     - 114
    * - drawn op-amp, DC-gain deck
      - 3
-     - 299
-     - 100
+     - 346
+     - 111 to 120
+   * - generator check (clockgen bench with its RTL replay)
+     - 3
+     - 141
+     - 46 to 48
    * - stock flow of the sequencer
      - 1
-     - 50
-     - 50
+     - 53
+     - 53
    * - sequencer testbench
      - 1
      - 1
      - 1
-   * - faults of the filter's configuration (opamp_settle at slow, opamp_loop at three corners, the sequencer testbench)
-     - 5
-     - 159 of wall time
+   * - faults of the filter's configuration (opamp_settle at slow, opamp_loop at three corners, the sequencer testbench, the model against the prototype on a clean and a slipped copy)
+     -
+     - 165 of wall time
      -
    * - layout, extraction, DRC, LVS, layout fault, Python tests, installation
      -
      - the rest
      -
 
-The .ci/run of commit 075de61, which only moves the frozen-phase frame of three op-amp decks into one include, printed the same figures to the last digit and 0 stops. It took 8276 s of user CPU time (137.9 minutes) and 22.4 minutes of wall time, and each item ran 8 to 10% slower than above (a filter_tone run 915 to 950 s, an offset run 106 s on average, the model bench 336 s). The same decks on the same machine thus spread by about 10% from one run to the next, which leaves 12 minutes of margin to the 150-minute budget in the slower run.
+The whole-filter runs (offsets, tones and the model bench's transistor runs) take 77% of the total. Against the .ci/run of commit fc1a13a (131.0 CPU minutes, same machine kind), this build adds the generator check (141 s), the model bench's networks run and step run (about 45 s a corner), the hold checks' record and the planted holding decks in the Python tests (about 45 s), the model's fault entry, and A1 with section 1 in opamp_settle's frame (about 30 s a run). The model bench's transistor run was cut from 25 us to 20 us, which still holds one 100 kHz period from start-up plus 5 us while start-up keeps its 5 us budget, and saves about 48 s a corner.
 
-The whole-filter runs take 84% of the total. Over this build the total went from 142.5 minutes (commit f73383b, without the model, the flow and two faults) to the figure above, through these changes:
+The same decks on the same machine spread by about 10% from one run to the next: the .ci/run of commit 075de61 took 137.9 minutes and that of 4e916f3, with the same figures, 119.4. So the margin to the 150-minute budget is about 12 minutes in this run and may shrink to a few minutes in a slow one.
 
-- opamp_loop takes its four frozen cases from one clocked lead-in in place of four, and noise its two phases from one. Each case's holds are read where its phase would end, which is the same waveform as the frozen phase up to that instant, so every figure moved by at most 0.01.
-- The clocked lead-ins of opamp_loop and noise use a largest step of 10 ns in place of 2 ns. The DC-gain deck of the drawn op-amp keeps 2 ns, because its held operating point failed at the slow corner with 10 ns (Operating point lost when a common-mode control node was grounded).
-- filter_offset averages four samples (two chopper periods) and ends at 10.5 us in place of six samples in 12 us. Cut to those settings, the offset runs of the CI of commit cf054b9 move every corner's bounds by at most 0.07 mV, and the last window ends by 9.26 us.
-
-The .ci/run of commit 4e916f3, whose only change to what runs is one Icarus helper shared by the logic bench and the clockgen bench's RTL replay, again printed the same figures to the last digit and 0 stops in 36 whole-filter runs. It took 7166 s of user CPU time (119.4 minutes) and 20.1 minutes of wall time, with a filter_tone run at 794 to 803 s and the 30 offset runs at 2659 s, so the machine ran about 13% faster than in the run of commit 075de61.
-
-A filter_tone run takes 13.2 to 15.8 minutes of CPU time over these three runs, so the whole-filter budget of 10 CPU minutes a run holds for filter_offset and the model bench's transistor run and not for filter_tone, which stays in signoff/pending. At reltol 5e-4 a tone took 623 s at tt on the extracted op-amp, but tone runs stop there, and a larger truncation-error factor or charge tolerance stops them as well (Whole-filter run too slow for its budget).
+A filter_tone run takes 892 to 915 s of CPU time in this run (794 to 950 s over the earlier CI runs), so the whole-filter budget of 10 CPU minutes a run holds for filter_offset and the model bench's transistor run and not for filter_tone, which stays in signoff/pending as a 'tool:' row. At reltol 5e-4 a tone took 623 s at tt on the extracted op-amp, but tone runs stop there, and a larger truncation-error factor or charge tolerance stops them as well (Whole-filter run too slow for its budget).
 
 Extracted runs timed first
 --------------------------
@@ -98,7 +96,7 @@ The schematic column comes from the schematic stop count of commit 2d1a75d, run 
 Stop counts
 -----------
 
-Every whole-filter run of one CI (30 filter_offset seeds, three filter_tone corners and the model bench's three 25 us transistor runs) was counted for 'timestep too small'. All run at reltol 1e-4 with KLU.
+Every whole-filter run of one CI (30 filter_offset seeds, three filter_tone corners and the model bench's three 20 us transistor runs and three step runs of the sections with the generator) was counted for 'timestep too small'. All run at reltol 1e-4 with KLU.
 
 .. list-table::
    :header-rows: 1
@@ -109,17 +107,17 @@ Every whole-filter run of one CI (30 filter_offset seeds, three filter_tone corn
      - filter_tone
      - model bench
    * - Extracted op-amp
-     - the .ci/run above (commit 5aa0b55)
+     - the .ci/run above (commit 247faff)
      - 0 of 30
      - 0 of 3
-     - 0 of 3
+     - 0 of 6
    * - Schematic
      - ``signoff sim signoff/rampf.toml filter_offset filter_tone --schematic -j 8`` at commit f73383b (12 us offset runs)
      - 0 of 30
      - 0 of 3
      -
 
-The CI run of commit f355338 ran the same decks and gave the same count. Its runs are the same deterministic runs, not a second sample. The 10.5 us offset runs and the model bench have not been counted on the schematic. The schematic count of commit f73383b took 5598 s of CPU time. Earlier settings, for comparison: the schematic count of commit 2d1a75d (filter_offset at reltol 1e-4 in 14 us, filter_tone at 5e-4) gave 0 of 30 offset runs and 1 of 3 tones (fast, 64.5 us). The window check below stopped at 53.0 us at reltol 5e-4 and completed at 1e-4.
+The schematic count has not been rerun since commit f73383b, so it does not cover the present op-amp, the 10.5 us offset runs or the model bench. It took 5598 s of CPU time. Earlier settings, for comparison: the schematic count of commit 2d1a75d (filter_offset at reltol 1e-4 in 14 us, filter_tone at 5e-4) gave 0 of 30 offset runs and 1 of 3 tones (fast, 64.5 us). The window check below stopped at 53.0 us at reltol 5e-4 and completed at 1e-4.
 
 Measurement windows
 -------------------
