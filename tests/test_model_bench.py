@@ -159,18 +159,22 @@ def test_networks_refuse_a_charge_that_is_no_capacitance(tmp_path, plain):
         run_networks(tmp_path / "run", root, *plain)
 
 
-@pytest.mark.parametrize("change", ["missing", "truncated", "garbled"])
-def test_networks_refuse_a_bad_raw_file(tmp_path, plain, change):
-    folder = tmp_path / "run"
-    run_networks(folder, network_root(tmp_path), *plain)
-    path = folder / "phi2_vs2.raw"
+def spoil(path, change, garble):
+    """Remove path, cut it in half or garble it."""
     data = path.read_bytes()
     if change == "missing":
         path.unlink()
     elif change == "truncated":
         path.write_bytes(data[:len(data) // 2])
     else:
-        path.write_bytes(data.replace(b"No. Points", b"No. Pxxxxx"))
+        path.write_bytes(garble(data))
+
+
+@pytest.mark.parametrize("change", ["missing", "truncated", "garbled"])
+def test_networks_refuse_a_bad_raw_file(tmp_path, plain, change):
+    folder = tmp_path / "run"
+    run_networks(folder, network_root(tmp_path), *plain)
+    spoil(folder / "phi2_vs2.raw", change, lambda data: data.replace(b"No. Points", b"No. Pxxxxx"))
     with pytest.raises(model.ModelError, match="phi2_vs2.raw"):
         model.read_networks(folder)
 
@@ -288,15 +292,12 @@ def test_hold_gains_refuse_a_flat_or_short_run(tmp_path):
 
 @pytest.mark.parametrize("change", ["missing", "truncated", "garbled"])
 def test_hold_gains_refuse_a_bad_raw_file(tmp_path, change):
-    path = hold_run(tmp_path / "hold.raw")
-    data = path.read_bytes()
-    if change == "missing":
-        path.unlink()
-    elif change == "truncated":
-        path.write_bytes(data[:len(data) // 2])
-    else:
+    def garble(data):
         start = data.index(b"Binary:\n") + len(b"Binary:\n")
-        path.write_bytes(data[:start] + b"\xff" * 64 + data[start + 64:])
+        return data[:start] + b"\xff" * 64 + data[start + 64:]
+
+    path = hold_run(tmp_path / "hold.raw")
+    spoil(path, change, garble)
     with pytest.raises(model.ModelError, match="hold.raw"):
         model.hold_gains(path, VDD)
 
