@@ -26,16 +26,16 @@ At 1 V the published thresholds add up to 1.13 V, more than the supply, so a tra
 
 Rampf uses plain complementary switches in their place. Its supply is higher, and every switched node sits low in the supply range, because the common-mode level VCM is VDD/3. An NMOS gate driven to VDD then has two thirds of the supply over a source at VCM (0.72 V at 1.08 V). rampf_tgate, on the signal side, lets its NMOS carry the lower half of the signal range, and its PMOS helps near the top. rampf_refswitch serves the summing nodes and the references, which stay near VCM, and is a single NMOS with half-size dummies on the complementary phase, as in section 5.
 
-The switch_ron bench reads the on-resistance at the slow corner (ss, 1.08 V, -40 C). rampf_tgate reaches at most 3.48 kOhm over VCM +/- 0.25 V, and rampf_refswitch at most 2.30 kOhm over VCM +/- 0.05 V (schematic, .ci/run of commit cf054b9). With one of each in series on the largest switched capacitor (2 units) the time constant is about 3 ns, small against a clock phase of nearly 250 ns. No bootstrap is needed, so the boost capacitor of every switch and the gate voltages above the supply that bootstrapping brings are avoided.
+The switch_ron bench reads the on-resistance at the slow corner (ss, 1.08 V, -40 C). rampf_tgate reaches at most 3.48 kOhm over VCM +/- 0.25 V, and rampf_refswitch at most 2.30 kOhm over VCM +/- 0.05 V (schematic, .ci/run of commit 247faff). With one of each in series on the largest switched capacitor (2 units) the time constant is about 3 ns, small against a clock phase of nearly 250 ns. No bootstrap is needed, so the boost capacitor of every switch and the gate voltages above the supply that bootstrapping brings are avoided.
 
-The cost is channel charge that follows the signal in rampf_tgate. The signal-side plates open on the delayed phases, so that charge never reaches a summing node, and THD of the specified tone is -61.4 dB at worst over the corners.
+The cost is channel charge that follows the signal in rampf_tgate. The signal-side plates open on the delayed phases, so that charge never reaches a summing node, and THD of the specified tone is -61.4 dB at worst over the corners (fast, extracted op-amp, same run).
 
 Common-mode level
 -----------------
 
-The published op-amp has different input and output common-mode levels, and its biquads use a double reference to make up the difference (section 3). Rampf's op-amp has a PMOS input pair and an NMOS output stage with PMOS current sources, and both its inputs and its outputs sit at VCM. One vcm line therefore serves as the reference of every switched plate, the summing nodes and the output common-mode feedback. The PMOS pair and its self-cascode tail have the least room at the slow corner (1.08 V, -40 C), and the op-amp meets its gain and phase margin rows there with its inputs at VDD/3. opamp_loop prints the input and output common modes of every case for the record. They lie within 5 mV of vcm in all twelve cases at every corner (extracted op-amp, .ci/run of commit cf054b9), although no figure depends on that, since the gain moves by about 1 dB over 100 mV of summing-node level at the slow corner.
+The published op-amp has different input and output common-mode levels, and its biquads use a double reference to make up the difference (section 3). Rampf's op-amp has a PMOS input pair and an NMOS output stage with PMOS current sources, and both its inputs and its outputs sit at VCM. One vcm line therefore serves as the reference of every switched plate, the summing nodes and the output common-mode feedback. The PMOS pair and its self-cascode tail have the least room at the slow corner (1.08 V, -40 C), and the op-amp meets its gain and phase margin rows there with its inputs at VDD/3. opamp_loop prints the input and output common modes of every case for the record. They lie within 4.9 mV of vcm in all twelve cases at every corner (extracted op-amp, .ci/run of commit 247faff). No figure depends on them, because a deck withholds its figures only when a held node leaves its clocked value by more than 0.5 mV or a phase or chopper line is off its frozen level.
 
-The op-amp does not permit one level everywhere. Its first stage drives the gates of the NMOS output stage, which must sit at the level that carries the output stage's current. In opamp_loop the lowest of these gate levels is 0.343 V at the fast corner, 0.396 V at the typical corner and 0.453 V at the slow corner (gate_level_v, same run). The first-stage common-mode feedback therefore takes its reference from a replica servo, which moves the gate level until a one-finger copy of the output stage balances with its drain at vcm. The output init switches tie to that replica drain rather than to vcm, so reset draws no current from the vcm divider (Start-up longer than budgeted at the slow corner).
+The op-amp does not permit one level everywhere. Its first stage drives the gates of the NMOS output stage, which must sit at the level that carries the output stage's current. In opamp_loop the lowest of these gate levels is 0.343 V at the fast corner, 0.396 V at the typical corner and 0.453 V at the slow corner (gate_level_v, extracted op-amp, same run). The first-stage common-mode feedback therefore takes its reference from a replica servo, which moves the gate level until a one-finger copy of the output stage balances with its drain at vcm. The output init switches tie to that replica drain rather than to vcm, so reset draws no current from the vcm divider (Start-up longer than budgeted at the slow corner).
 
 Chopper
 -------
@@ -52,12 +52,12 @@ Rampf keeps both chopper positions and the 1 MHz rate. Each chopper is four NMOS
 
 One chopper state thus holds through a whole phi1 and phi2, and the chopper never moves while a sampling switch is on. The overlaps and their matching at the crossings are listed in Crossings. filter_offset averages the output over whole chopper periods, two samples each.
 
-The second stage sits behind the output chopper, so its own offset is not modulated. It was budgeted in the design review (R6), and the output offset over ten seeds stays inside the 2 mV row at every corner. In a cascade without chopping, op-amp offset at the section outputs limits the stopband (Design and Optimisation of Integrated CMOS FIR SC Channel Filter for a GSM Receiver, section 3).
+The second stage sits behind the output chopper, so its own offset is not modulated. It was budgeted in the design review (R6), and the output offset over ten seeds stays inside the 2 mV row at every corner (-1.47 to 1.29 mV, mean and 3 sigma, extracted op-amp, .ci/run of commit 247faff). In a cascade without chopping, op-amp offset at the section outputs limits the stopband (Design and Optimisation of Integrated CMOS FIR SC Channel Filter for a GSM Receiver, section 3).
 
 Figures side by side
 --------------------
 
-The published figures are those of A Very Low Voltage 9th Order Linear Phase Baseband Switched Capacitor Filter, in the section given with each. Every measured figure of Rampf names its bench and netlist in the last column and was printed by the .ci/run of commit cf054b9. Derived figures are computed by ``python3 -m rampf.transfer`` from the quantised capacitor ratios, with no simulation. Rows with an empty last column state a design choice, not a measured figure. Op-amp figures are the worst of the twelve opamp_loop cases at the corner named.
+The published figures are those of A Very Low Voltage 9th Order Linear Phase Baseband Switched Capacitor Filter, in the section given with each. Every measured figure of Rampf names its bench and netlist in the last column and was printed by the .ci/run of commit 247faff on a clean clone. Derived figures are computed by ``python3 -m rampf.transfer`` from the quantised capacitor ratios, with no simulation. Rows with an empty last column state a design choice, not a measured figure. Op-amp figures are the worst of the twelve opamp_loop cases at the corner named.
 
 .. list-table::
    :header-rows: 1
@@ -106,13 +106,13 @@ The published figures are those of A Very Low Voltage 9th Order Linear Phase Bas
    * - Corner
      - 100 kHz at -3 dB
      - 6
-     - gain at 100 kHz against 20 kHz -3.02 dB (tt), -2.98 to -3.07 dB over the corners
+     - gain at 100 kHz against 20 kHz -2.99 dB (tt), -2.95 to -3.05 dB over the corners
      - filter_tone, extracted op-amp
    * - In-band group delay variation
      - at most 1 us
      - 6
-     - 0.40 us up to 80 kHz
-     - derived (model row pending)
+     - 0.39 us up to 80 kHz (tt), 0.38 to 0.41 us over the corners
+     - model bench, model
    * - Unit capacitor
      - 0.25 pF
      - 2
@@ -131,12 +131,12 @@ The published figures are those of A Very Low Voltage 9th Order Linear Phase Bas
    * - Op-amp GBW
      - 25 MHz
      - 3
-     - 10.2 MHz (tt), 9.3 MHz (fast)
+     - 11.1 MHz (tt), 9.6 MHz (fast)
      - opamp_loop, extracted op-amp
    * - Op-amp phase margin
      - 80 deg
      - 3
-     - 71.8 deg (tt), 66.8 deg (fast)
+     - 79.0 deg (tt), 72.4 deg (fast)
      - opamp_loop, extracted op-amp
    * - Op-amp load
      - 4 pF
@@ -156,7 +156,7 @@ The published figures are those of A Very Low Voltage 9th Order Linear Phase Bas
    * - Slew rate
      - 3.37 V/us
      - 3
-     - not measured. Settling to 0.1% after a 0.4 V step takes 159 ns (slow).
+     - not measured. Settling to 0.1% after a 0.4 V step takes 137 ns (slow).
      - opamp_settle, extracted op-amp
    * - Op-amp output swing
      - 0.15 to 0.85 V
