@@ -1,7 +1,7 @@
 Op-amp layout
 =============
 
-rampf_opamp is drawn by a klayout.db script that places the SG13G2 PCells and draws every wire itself. ``make layout`` writes the GDS into the build folder and ``make plot`` renders the picture below. The cell is 160 um wide and 151 um tall, and is symmetric about a vertical axis, with the p side of every differential pair on the left.
+rampf_opamp is drawn by a klayout.db script that places the SG13G2 PCells and draws every wire itself. ``make layout`` writes the GDS into the build folder and ``make plot`` renders the picture below. The cell is 160 um wide and 151 um tall (24101 um2 in signoff's report), and is symmetric about a vertical axis, with the p side of every differential pair on the left.
 
 .. image:: rampf_opamp_layout.png
 
@@ -45,10 +45,36 @@ Clock wiring is kept apart from analog wiring, because a clock edge coupled into
 
 The device sizes stand in one table at the top of the script, in the schematic's terms. Rows, channels and spines are placed from the device geometry, so a change of width, length or finger count is one edit of that table. The common-centroid devices need a finger count that fills two fingers a letter, and the script stops with a message otherwise.
 
+Sign-off checks
+---------------
+
+signoff/opamp.toml (kind analog) checks the drawn cell on its own. The figures below come from its run in the .ci/run of commit 247faff on a clean clone (``signoff run signoff/opamp.toml``, run folder build/signoff/opamp), which ended in SIGNOFF PASS.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Check
+     - What runs
+     - Result
+   * - DRC
+     - the kit's KLayout deck ihp-sg13g2.drc twice, once for the front end and once for the back end, and the kit's extra rules in sg13g2_maximal.drc, each on one thread
+     - no violation in any of the three runs
+   * - LVS
+     - netgen, layout against spice/rampf_opamp.spice
+     - 108 devices and 18 ports match uniquely
+   * - Extraction
+     - capacitance only, no wire resistance
+     - 1289 fF of wiring capacitance
+   * - DC gain
+     - the DC-gain deck on the extraction at tt, slow and fast (below)
+     - 65.59 dB at worst, against the specification's 60 dB
+
+DRC does not check the antenna rules, and the density rules are not run, because they apply to a finished tile rather than to one cell. Both are left for the top level, which is not drawn yet. The DC-gain deck simulates no mismatch.
+
 Extracted capacitance
 ---------------------
 
-The figures below are the wiring capacitance of the capacitance-only extraction, summed over every coupling of the net, from ``make extract`` at commit c3c6d90 (build/extracted/rampf_opamp.spice, before the fingers are merged), the layout that the sign-off run below passed. The schematic carries no wire estimate inside the op-amp. The networks carry 25 fF on each summing node for the wiring outside it.
+The figures below are the wiring capacitance of the capacitance-only extraction, summed over every coupling of the net, read from the extracted netlist of the same run (build/signoff/opamp/netlists/rampf_opamp.spice, before the fingers are merged). The extraction that ``make extract`` wrote in the same .ci/run is the same file. The schematic carries no wire estimate inside the op-amp. The wire from each capacitor array to the op-amp's summing nodes is outside the cell, and is estimated at 25 fF on each summing node by the cell rampf_summing_wire.
 
 .. list-table::
    :header-rows: 1
@@ -82,11 +108,11 @@ The figures below are the wiring capacitance of the capacitance-only extraction,
      - 32.0
      - vss 14.0, r1an 2.3, outn 2.0
    * - inp
-     - none (25 in the network)
+     - none (25 in rampf_summing_wire)
      - 3.6
      - vss 1.1, gp 0.7, gn 0.6
    * - inn
-     - none (25 in the network)
+     - none (25 in rampf_summing_wire)
      - 4.1
      - vss 1.1, gn 1.0, gp 0.7
    * - outp
@@ -98,12 +124,12 @@ The figures below are the wiring capacitance of the capacitance-only extraction,
      - 92.2
      - vss 33.4, zn 22.4, vdd 12.8
 
-The whole cell has 1289 fF of extracted wiring capacitance. Among the nets above, the outputs carry the most, mainly to vss and the Miller plates. gp and gn carry 56 fF each, less than the gate capacitance of the wide input pair itself.
+Among the nets above, the outputs carry the most, mainly to vss and the Miller plates. gp and gn carry 56 fF each, less than the gate capacitance of the wide input pair itself.
 
 DC gain
 -------
 
-The configuration of the drawn op-amp runs the DC-gain deck under the bench name opamp_loop. It takes A3 with both networks, A1, A2 and the real bias block through fourteen clocked periods, freezes phi1 and chop1 (A3's hold phase), holds every capacitor-only node at its clocked level and reads the gain from one AC run. It prints no gain unless every held node lies within 0.5 mV of its clocked value and every phase and chopper line at its frozen level.
+The configuration of the drawn op-amp runs the DC-gain deck (benches/opamp_gain.sp) under the bench name opamp_loop. It places A1, A2 and A3 with both networks, the summing-node wire cells and the real bias block, and runs a clocked transient through fourteen periods after reset and 0.2 us into the next phi1, with chop1 high and a largest step of 2 ns. That instant is A3's hold phase. Every capacitor-only node then gets a hold at the level it reached there, and the phase and chopper sources are set to the dc levels of that state, which the operating point and the AC run see. The gain of A3 is read from one AC run at the held operating point. The post script prints the gain only when every held node lies within 0.5 mV of its clocked value and every phase and chopper line sits at its frozen level, and it prints the common modes and saturation margins of each op-amp for the record.
 
 .. list-table::
    :header-rows: 1
@@ -111,23 +137,27 @@ The configuration of the drawn op-amp runs the DC-gain deck under the bench name
    * - Corner
      - Schematic (dB)
      - Extracted (dB)
+     - Largest hold error, extracted (mV)
      - Input / output common mode of A3, extracted (mV)
    * - tt
      - 66.32
      - 66.39
+     - 0.13
      - 3.84 / 4.11
    * - slow
      - 66.71
      - 66.77
+     - 0.09
      - 4.56 / 4.71
    * - fast
      - 65.52
      - 65.59
+     - 0.23
      - 2.79 / 2.80
 
-The extracted column comes from ``signoff run signoff/opamp.toml`` at commit c3c6d90, which ended in SIGNOFF PASS, and the schematic column from ``signoff sim signoff/opamp.toml opamp_loop --schematic --corner tt,slow,fast`` at the same commit. The common modes are printed for the record. They sit further from vcm than on the schematic (1.8 to 2.0 mV at slow), because the clock wiring still couples into the bias and CMFB reference nets (see Filter offset from one-sided clock spines). The specification asks for at least 60 dB.
+The extracted columns come from the sign-off run named above. The schematic column comes from ``signoff sim signoff/opamp.toml opamp_loop --schematic --corner tt,slow,fast`` at commit c3c6d90, whose op-amp, layout and benches are those of commit 247faff. The common modes sit further from vcm than on the schematic (1.8 to 2.0 mV at slow in that schematic run), because the clock wiring still couples into the bias and CMFB reference nets (see Filter offset from one-sided clock spines). They withhold no figure.
 
 Planted fault
 -------------
 
-A test patch draws the first xm1 finger of the upper pair row on gn. The sign-off run rebuilds the layout with it and LVS of rampf_opamp fails, with one PMOS more in the layout than in the schematic after parallel devices are merged.
+A test patch draws the first xm1 finger of the upper pair row on gn. The sign-off run rebuilds the layout with it and LVS of rampf_opamp fails, with one PMOS more in the layout than in the schematic after parallel devices are merged (33 against 32 in the run named above).
