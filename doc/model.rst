@@ -171,21 +171,21 @@ The model bench (benches/model.py, bench ``model`` in signoff/rampf.toml) lists 
    * - Part
      - What it runs
    * - opamps
-     - benches/model_opamps.sp: A1, A2 and A3 with their networks and the real bias block, one clocked lead-in of 14 periods frozen in phi2 with chop1 high (A3's charge-transfer phase), the held operating point, the same point with the chopper turned over, and one AC per op-amp with a series injection at its output. A0 is the gain at 10 Hz and GBW the frequency where it falls through 1. Each op-amp's input offset is its input less its output over A0 at each held point. Every held node must lie within 0.5 mV of its clocked value and every phase and chopper line at its frozen level, else the bench fails.
+     - benches/model_opamps.sp: A1, A2 and A3 with their networks, the summing-node wire cells and the real bias block, one clocked lead-in that runs 7.45 us after reset, then a held operating point in phi2 (A3's charge-transfer phase) for each chopper state, and one AC per op-amp with chop1 high and a series injection at its output. Each state takes its holds from its own clocked phase, 0.2 us into a phi2 of that state where the phase would end (with chop2 at 7.95 us, with chop1 at 8.45 us, the end of the lead-in). A0 is the gain at 10 Hz and GBW the frequency where it falls through 1. Each op-amp's input offset is its input less its output over A0 at each held point. Every held node must lie within 0.5 mV of its clocked value and every phase and chopper line at its frozen level, else the bench fails.
    * - networks
      - benches/model_networks.sp: both networks with a summing-node wire cell on each op-amp's pair, every port held at VCM by a source, and each pair driven in turn by a differential AC source from 1 to 10 kHz. The current into each summing node's hold gives the effective capacitance of the branches that reach it. The integrating capacitors are read in phi1, the damping and coupling branches in phi2 (less the integrating capacitor), and each whole island in phi2 for the summing-node capacitance. The sampling capacitors are read with phi1d and phi2 closed together, because a sampling branch never meets its summing node while its source is connected. Each value is the mean of the two halves.
    * - hold
      - benches/model_hold.sp: the two sections with the generator and the bias block, from the operating point with reset held, reset released at 100 ns, a 0.3 V differential step at the input through 1 kOhm per side, 4.1 us. Each op-amp's output is read 1 ns before each fall of phi2 and 1 ns before the next fall of phi1, and its change over the seven holds is fitted as g·level + c + a·(-1)\ :sup:`n`, where the last term is the offset that alternates with the chopper. g is the op-amp's hold change.
    * - filter
-     - The first 20 us of benches/filter_tone.sp (supply ramp, reset for 1 us, 100 kHz tone of 0.125 V per side through 1 kOhm, 2 pF loads), taken from that deck with its own option line. The absolute gain at 100 kHz is read over one period from start-up plus 5 us, at the fall of phi1 before each fall of phi1d. There the next stage's top plate leaves A3's output and fixes its sample. At the fall of phi1d its tgate opens and puts onto A3's output a charge of about 1% of the output, which no stage samples (Model gain off the transistors by a chopper term).
+     - The first 20 us of benches/filter_tone.sp (supply ramp, reset for 1 us, 100 kHz tone of 0.125 V per side through 1 kOhm, 2 pF loads), taken from that deck with its own option line. The absolute gain at 100 kHz is read over one period from start-up plus 5 us, at the fall of phi1 before each fall of phi1d. There the next stage's top plate leaves A3's output and fixes its sample. At the fall of phi1d its tgate opens and puts onto A3's output a charge of about 1% of the output, which no stage samples (Model gain off the transistors by a chopper term). That window ends inside the 20 us while start-up keeps its 5 us budget, and the bench fails if it does not.
    * - compile
      - Verilator build of the testbench in the run folder, since benches share no results.
    * - model
      - A 100 kHz tone of the same amplitude with ideal op-amps, with the measured ones, and with the measured ones less their hold change (gain over the last period of a 220-sample run), and the impulse response with the measured op-amps, less a run with zero input, for the group delay and the attenuation.
 
-The networks are read by AC in frozen states rather than by a step in a clocked transient, because an AC run isolates one drive per analysis and holds no switching charge, so each branch reads directly as a capacitance. A transient step would carry the switches' charge injection and need two levels to remove it. The networks run takes about 1 to 3 s of CPU. The hold change, on the other hand, depends on what the switches and the generator do in the 2 ns before each chopper turn, so it needs the clocked step run.
+The networks are read by AC in frozen states rather than by a step in a clocked transient, because an AC run isolates one drive per analysis and holds no switching charge, so each branch reads directly as a capacitance. A transient step would carry the switches' charge injection and need two levels to remove it. The networks run takes under 2 s of CPU. The hold change, on the other hand, depends on what the switches and the generator do in the 2 ns before each chopper turn, so it needs the clocked step run.
 
-Any ngspice error, a missing or unreadable raw file or a failed model run stops the bench with a message and a non-zero exit. So do a network charge that changes by more than 1e-3 over the frequencies (not a capacitance), a capacitor that reads zero or negative (a branch on the wrong output), a step run whose operating point only a transient found, and a hold fit with fewer than six holds, a level spread under 50 mV or more than 0.1 mV rms beside it. The bench prints the figures below. The values are those of ``signoff sim signoff/rampf.toml model --corner tt`` (and ``--corner slow``, ``--corner fast``) at commit 5e7e73b, extracted rampf_opamp with the other cells schematic.
+Any ngspice error, a missing or unreadable raw file or a failed model run stops the bench with a message and a non-zero exit. So do a network charge that changes by more than 1e-3 over the frequencies (not a capacitance), a capacitor that reads zero or negative (a branch on the wrong output), a step run whose operating point only a transient found, and a hold fit with fewer than six holds, a level spread under 50 mV or more than 0.1 mV rms beside it. The bench prints the figures below. The values come from the model runs of the .ci/run of commit 247faff on a clean clone (``signoff run signoff/rampf.toml``, run folders build/signoff/rampf/spec/model/tt, slow and fast, command.log), with the extracted rampf_opamp and the other cells schematic.
 
 .. list-table::
    :header-rows: 1
@@ -197,91 +197,96 @@ Any ngspice error, a missing or unreadable raw file or a failed model run stops 
      - fast
    * - gain_error_db
      - gain100_model_db less gain100_transistor_db
-     - 0.019
-     - 0.010
-     - 0.024
+     - 0.0177
+     - 0.0093
+     - 0.0214
    * - gain100_ideal_db
      - Model, ideal op-amps, absolute gain at 100 kHz
-     - -3.173
-     - -3.174
-     - -3.173
+     - -3.1731
+     - -3.1736
+     - -3.1725
    * - gain100_model_no_hold_db
      - Model, measured op-amps without their hold change
-     - -3.194
-     - -3.194
-     - -3.195
+     - -3.1939
+     - -3.1936
+     - -3.1953
    * - gain100_model_db
      - Model, measured op-amps
-     - -3.234
-     - -3.410
-     - -3.018
+     - -3.3101
+     - -3.5172
+     - -3.0642
    * - gain100_transistor_db
      - Transistor filter
-     - -3.253
-     - -3.419
-     - -3.042
+     - -3.3278
+     - -3.5264
+     - -3.0856
    * - gd_variation_us
      - Model, group delay variation from 100 Hz to 80 kHz
-     - 0.398
-     - 0.392
-     - 0.413
+     - 0.3906
+     - 0.3818
+     - 0.4083
    * - atten_400k_db
      - Model, attenuation at 400 kHz against 20 kHz
-     - 26.32
-     - 26.18
-     - 26.56
+     - 26.219
+     - 26.039
+     - 26.502
    * - a1_a0_db, a2_a0_db, a3_a0_db
      - DC gain with the network in phi2
-     - 66.32, 66.27, 66.33
-     - 66.70, 66.64, 66.72
-     - 65.54, 65.52, 65.55
+     - 66.319, 66.273, 66.329
+     - 66.701, 66.636, 66.715
+     - 65.541, 65.518, 65.543
    * - a1_gbw_mhz, a2_gbw_mhz, a3_gbw_mhz
      - Unity-gain frequency of the loaded op-amp
-     - 18.24, 15.61, 11.14
-     - 21.17, 17.87, 12.45
-     - 17.22, 14.79, 10.25
+     - 21.622, 17.776, 11.859
+     - 33.965, 27.752, 15.469
+     - 18.510, 15.603, 10.479
    * - a1_hold_pct, a2_hold_pct, a3_hold_pct
      - Hold change
-     - -0.094, -0.096, -0.037
-     - -0.406, -0.469, -0.487
-     - 0.367, 0.429, 0.237
+     - -0.2780, -0.3017, -0.0421
+     - -0.6635, -0.7552, -0.5104
+     - 0.2517, 0.3151, 0.2175
    * - aK_offset_mv
      - Mean of the two chopper states
-     - below 1e-8
-     - below 1e-8
-     - below 1e-7
+     - below 1.1e-7
+     - below 1.2e-7
+     - below 1.1e-7
    * - in1_units, damp1_units, int1_units
      - Section 1's capacitors
-     - 1.4999, 1.4999, 4.5611
-     - 1.6482, 1.6482, 5.0122
-     - 1.3517, 1.3517, 4.1098
+     - 1.49995, 1.49995, 4.56113
+     - 1.64816, 1.64816, 5.01216
+     - 1.35165, 1.35165, 4.10983
    * - in2_units, fb2_units, int2_units
      - A2's capacitors
-     - 2.0000, 2.0000, 4.8641
-     - 2.1978, 2.1978, 5.3452
-     - 1.8020, 1.8020, 4.3827
+     - 2.00000, 2.00000, 4.86414
+     - 2.19784, 2.19784, 5.34523
+     - 1.80204, 1.80204, 4.38274
    * - cpl3_units, damp3_units, int3_units
      - A3's capacitors
-     - 1.0000, 1.0000, 1.1187
-     - 1.0989, 1.0989, 1.2292
-     - 0.9010, 0.9010, 1.0081
+     - 1.00000, 1.00000, 1.11868
+     - 1.09892, 1.09892, 1.22916
+     - 0.90102, 0.90102, 1.00814
    * - sum1_units, sum2_units, sum3_units
      - Summing-node capacitance, each
-     - 0.1668
-     - 0.1661
-     - 0.1674
+     - 0.16684
+     - 0.16610
+     - 0.16739 to 0.16740
    * - phase1_ns, phase2_ns
      - High times of phi1 and phi2
-     - 242.6, 243.6
-     - 238.8, 240.2
-     - 244.4, 245.2
+     - 242.49, 243.57
+     - 238.64, 240.15
+     - 244.32, 245.21
+   * - startup_us
+     - Start-up of the transistor run
+     - 3.254
+     - 3.756
+     - 2.753
 
-The nominal circuit has no mismatch, so the op-amp offsets are systematic and lie in the picovolt range. The capacitors follow the capacitor corner (1.1 and 0.9 times typical at slow and fast), and their ratios stay within 2e-4 of the netlist's, because the networks sample on their bottom plates and the switches' parasitics lie on nodes that a transfer returns to VCM. Each summing node carries 0.167 units (41 fF), the 25 fF of the wire cell and 16 fF of switches. With the measured A0 and GBW the model's gain at 100 kHz lies 0.02 dB below the ideal one. The hold change moves it by another -0.04 dB at tt, -0.22 dB at slow and +0.18 dB at fast, and follows the transistors, so the agreement row holds within 0.03 dB at every corner. The finite-gain test and the hold test below show that the model follows each parameter.
+The nominal circuit has no mismatch, so the op-amp offsets are systematic and lie near 0.1 nV. The capacitors follow the capacitor corner (1.1 and 0.9 times typical at slow and fast), and their ratios stay within 2e-4 of the netlist's, because the networks sample on their bottom plates and the switches' parasitics lie on nodes that a transfer returns to VCM. Each summing node carries 0.167 units (41 fF), the 25 fF of the wire cell and 16 fF of switches. With the measured A0 and GBW the model's gain at 100 kHz lies 0.02 dB below the ideal one. The hold change moves it by another -0.12 dB at tt, -0.32 dB at slow and +0.13 dB at fast, and follows the transistors, so the agreement row holds within 0.03 dB at every corner. The finite-gain test and the hold test below show that the model follows each parameter.
 
 CPU time
 ~~~~~~~~
 
-The bench prints the CPU time of each part, the command and its children together, as cpu_PART_s. The figures below come from the same three runs, one thread each, on an 8-core machine that was running five to seven other simulations.
+The bench prints the CPU time of each part, the command and its children together, as cpu_PART_s. The figures below come from the same three runs, one thread each, while signoff ran as many single-threaded runs at once as the 8-core machine has cores.
 
 .. list-table::
    :header-rows: 1
@@ -291,44 +296,44 @@ The bench prints the CPU time of each part, the command and its children togethe
      - slow (s)
      - fast (s)
    * - Python start-up
-     - 1.6
-     - 1.1
-     - 1.3
+     - 1.14
+     - 1.01
+     - 1.09
    * - opamps
-     - 53.4
-     - 49.4
-     - 54.8
+     - 47.89
+     - 49.27
+     - 48.57
    * - networks
-     - 1.6
-     - 3.0
-     - 0.7
+     - 1.52
+     - 1.65
+     - 0.43
    * - hold
-     - 44.6
-     - 47.3
-     - 50.2
+     - 44.37
+     - 40.60
+     - 40.18
    * - filter
-     - 240.5
-     - 252.0
-     - 239.0
+     - 193.58
+     - 191.49
+     - 187.18
    * - compile
-     - 16.9
-     - 13.4
-     - 12.4
+     - 11.69
+     - 14.01
+     - 13.86
    * - model
-     - 0.04
      - 0.03
      - 0.04
+     - 0.04
    * - Whole command
-     - 358.5
-     - 366.2
-     - 358.5
+     - 300.21
+     - 298.07
+     - 291.35
 
-The 20 us transistor run takes about three fifths of the time and the step run an eighth. In the op-amp run the clocked lead-in takes about 95% and the two operating points and three AC sweeps the rest.
+The 20 us transistor run takes nearly two thirds of the time and the step run about a seventh.
 
 Capacitor fault
 ---------------
 
-The planted capacitor fault (tests/faults/biquad_capacitor.patch, A3's integrating capacitor at ten times its units) has two entries in signoff/rampf.toml. The first fails opamp_pm. The second runs ``python3 -m rampf.model check build/model_check`` in the faulted copy, which builds the model, runs it with ideal op-amps on the capacitors of the copy's network netlists, and compares it with scipy on the transfer function of the derived capacitor table (rampf/transfer.py). It passes when the gains at 20, 100 and 400 kHz lie within 0.02 dB and the group delay variation up to 80 kHz within 0.02 us, and otherwise prints the moved figures and fails. On the netlists as they are it gives 0.401 us against 0.401 us. On the faulted copy it gives 10.111 us against 0.401 us and -9.160 dB against -3.173 dB at 100 kHz, in about 14 s of CPU with the model's build.
+The planted capacitor fault (tests/faults/biquad_capacitor.patch, A3's integrating capacitor at ten times its units) has two entries in signoff/rampf.toml. The first fails opamp_pm (55.26 degrees at fast in the faults check of the .ci/run of commit 247faff). The second runs ``python3 -m rampf.model check build/model_check`` in the faulted copy, which builds the model, runs it with ideal op-amps on the capacitors of the copy's network netlists, and compares it with scipy on the transfer function of the derived capacitor table (rampf/transfer.py). It passes when the gains at 20, 100 and 400 kHz lie within 0.02 dB and the group delay variation up to 80 kHz within 0.02 us, and otherwise prints the moved figures and fails. In the same faults check it gave 0.401 us against 0.401 us on the clean copy. On the faulted copy it gave 10.111 us against 0.401 us and -9.160 dB against -3.173 dB at 100 kHz, in about 15 s with the model's build.
 
 Tests
 -----
@@ -350,11 +355,11 @@ tests/test_model.py and tests/test_model_bench.py build the testbench with Veril
 Long records
 ------------
 
-``make records`` runs the two records on the model with the parameter file of a tt model bench run (build/sim_model/spec/model/tt/measured.params, made by ``signoff sim signoff/rampf.toml model --corner tt --out build/sim_model`` if absent) and writes a CSV and a PNG each to doc/. Each CSV names the run and the op-amp figures that it used. The committed records use the op-amps, hold changes and phases measured at tt at commit 5e7e73b (extracted rampf_opamp, other cells schematic).
+``make records`` runs the two records on the model with the parameter file of a tt model bench run (build/sim_model/spec/model/tt/measured.params, made by ``signoff sim signoff/rampf.toml model --corner tt --out build/sim_model`` if absent) and writes a CSV and a PNG each to doc/. Each CSV names the run and the op-amp figures that it used. The committed records use the op-amps, hold changes and phases measured at tt by the model bench of the .ci/run of commit 247faff (spec/model/tt/measured.params of its run folder, extracted rampf_opamp, other cells schematic).
 
-``make model-thd`` sweeps a 20 kHz tone from 0.01 to 0.8 V differential peak with every op-amp clipping at 0.6 V differential peak. That level is an estimate (each output can swing from VCM = 0.4 V down to about 0.1 V), not a simulated figure. The model is linear below clipping, so THD stays at the numerical floor up to 0.61 V input and reaches -52.1 dB at 0.62 V (doc/model_thd.csv, doc/model_thd.png).
+``make model-thd`` sweeps a 20 kHz tone from 0.01 to 0.8 V differential peak with every op-amp clipping at 0.6 V differential peak. That level is an estimate (each output can swing from VCM = 0.4 V down to about 0.1 V), not a simulated figure. The model is linear below clipping, so THD stays at the numerical floor up to 0.61 V input, reads -102.5 dB at 0.62 V and -47.9 dB at 0.63 V (doc/model_thd.csv, doc/model_thd.png).
 
-``make model-response`` runs tones at whole kilohertz from 1 kHz to 1 MHz (a cosine at 1 MHz), with the measured and with ideal op-amps, and takes the group delay from the tones 1 kHz either side (doc/model_response.csv, doc/model_response.png). The two responses differ by 0.06 dB at 100 kHz and 0.07 dB at 1 kHz, mostly through the hold change.
+``make model-response`` runs tones at whole kilohertz from 1 kHz to 1 MHz (a cosine at 1 MHz), with the measured and with ideal op-amps, and takes the group delay from the tones 1 kHz either side (doc/model_response.csv, doc/model_response.png). The two responses differ by 0.14 dB at 100 kHz and 0.18 dB at 1 kHz, mostly through the hold change, which accounts for 0.12 dB at 100 kHz in the model bench.
 
 .. image:: model_response.png
 
