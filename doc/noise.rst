@@ -106,14 +106,14 @@ Against the transfer script
 The transfer script puts kT/C at 127.98 uVrms at 27 C (noise_ktc_transfer_uvrms). It lets every switched capacitor leave kT*C on its summing node in each phase, and enters both samples as charge arriving in phi2. The bench keeps the phases apart, which moves the figure two ways.
 
 - The charge sampled at the end of phi2 stays on the integrating capacitor through the following phi1, where A1's output is sampled by in2 and A3's output is read. It is seen there before the damping capacitor shares it, which weighs it more than a phi1 sample (by 1 + damp1/int1 at DC for A1). With ideal kT*C samples in both phases the same charge equations give 150.73 uVrms (noise_ktc_ideal_uvrms), more than the script.
-- In phi2 the switch noise reaches far above the op-amps' loop bandwidth, where the summing node is not held. There the switched capacitor is in series with the summing node's own capacitance, and the charge sampled is less than kT*C. In phi1 every plate is tied to a source, and the sample is kT*C. The charge on A3's plates, where both plates are tied to vcm in phi1, reads 63.98 aC in phi1 at tt against 64.1 aC for 2kT*C of its two units, and 60.19 aC in phi2. The phi2 term, 90.57 uVrms, is therefore no larger than the phi1 term, 89.64 uVrms, although a phi2 sample weighs more.
+- In phi2 the switch noise reaches far above the op-amps' loop bandwidth, where the summing node is not held. There the switched capacitor is in series with the summing node's own capacitance, and the charge sampled is less than kT*C. In phi1 every plate is tied to a source, and the sample is kT*C. The charge on A3's plates, where both plates are tied to vcm in phi1, reads 63.98 aC in phi1 at tt against 64.1 aC for 2kT*C of its two units, and 60.19 aC in phi2. The phi2 term, 90.57 uVrms, is therefore about the same as the phi1 term, 89.64 uVrms, although a phi2 sample weighs more.
 
 The two effects nearly cancel, so the switches give 127.43 uVrms at tt, within 0.5% of the script's figure and 15% under the ideal phase-by-phase figure. The total with the op-amps is 158.19 uVrms, above both. At fast the script gives 139.80 uVrms at 85 C with typical capacitors, and the bench gives 147.45 uVrms of kT/C and 181.52 uVrms in all.
 
 The first estimate
 ------------------
 
-The first bench read 91 uVrms at tt, 60 at slow and 205 at fast on the schematic of the first build, in the .ci/run whose results the README gave at commit 1320751 (Noise estimate below kT/C). It integrated the frozen output over 1 to 100 kHz and folded the output noise above 1 MHz. The frozen integrators do not show the sampled charges at all, so that estimate left out most of the kT/C and of the sampled op-amp noise. What it did read in the band came from the gate current into the summing nodes, which in a frozen phase has no discharge path and integrates into a 1/f^2 spectrum. The current flows through the thin gate oxide of the input pair and of the input chopper and summing-node switch devices that are on (the switch dummies included), and grows steeply at the fast corner (1.32 V, 85 C). The present bench still reads the frozen output in the band, and the same CI run shows the gate current behind it.
+The first bench read 91 uVrms at tt, 60 at slow and 205 at fast on the schematic of the first build, in the .ci/run whose results the README gave at commit 1320751 (Noise estimate below kT/C). It integrated the frozen output over 1 to 100 kHz and folded the output noise above 1 MHz. The frozen integrators do not show the sampled charges at all, so that estimate left out most of the kT/C and of the sampled op-amp noise. What it did read in the band came from the gate current into the summing nodes, which in a frozen phase has no discharge path and integrates into a 1/f^2 spectrum. The current flows through the thin gate oxide of the input pair and of the input chopper and summing-node switch devices that are on (the switch dummies included), and grows steeply at the fast corner (1.32 V, 85 C). The present bench still reads that frozen output, and the table below gives it from the .ci/run of commit 247faff, with the gate current behind it.
 
 .. list-table::
    :header-rows: 1
@@ -141,7 +141,7 @@ The gate current, about 7 times its typical value at fast, is the element behind
 Kit devices
 -----------
 
-A silent resistor would make every term read low, so the bench checks the kit's poly resistors first. An rppd (0.5 x 22 um) and an rhigh (0.5 x 12.2 um), each on one cap_cmim unit and apart from the filter, are compared with 4kT Re(Z) at 10 kHz and with kT/C over 1 kHz to 100 GHz, using the capacitance read from |Z| at 10 GHz. The post script prints no total when a ratio leaves 0.95 to 1.05. The figures are those of the same CI run.
+A silent resistor would make every term read low, so the bench checks the kit's poly resistors first. An rppd (0.5 x 22 um) and an rhigh (0.5 x 12.2 um), each on one cap_cmim unit and apart from the filter, are compared with 4kT Re(Z) at 10 kHz and with kT/C over 1 kHz to 100 GHz, using the capacitance read from the magnitude of Z at 10 GHz. The post script prints no total when a ratio leaves 0.95 to 1.05. The figures are those of the .ci/run of commit 247faff.
 
 .. list-table::
    :header-rows: 1
@@ -168,11 +168,11 @@ A silent resistor would make every term read low, so the bench checks the kit's 
      - 250.14
      - 225.49
 
-The 0.8% excess over kT/C is the capacitor's 55 mOhm series resistor, whose noise is seen up to 100 GHz. The switch devices show the same agreement inside the filter, as the charge on A3's plates in phi1 shows (Against the transfer script).
+The excess of 0.7 to 0.9% over kT/C is the capacitor's 55 mOhm series resistor, whose noise is seen up to 100 GHz. The switch devices show the same agreement inside the filter, as the charge on A3's plates in phi1 shows (Against the transfer script).
 
 Note that ngspice lists a wrong device total for OSDI devices in a noise summary (the input-referred figure of one generator), so the post script sums the generators itself and drops the device totals.
 
 Running the bench
 -----------------
 
-In the same CI run a corner took 52 to 61 s on one thread, of which the clocked lead-in took 31 to 45 s. The 43 .noise runs and the two held operating points took under 0.5 s each, and the post script about 3 s. These are wall times read from the run folder's file times, which match the CPU time of a single-threaded run. The generator listings fill about 29 MB of the run folder.
+In the .ci/run of commit 247faff a corner took 52 to 61 s on one thread, of which the clocked lead-in took 31 to 45 s. The 43 .noise runs and the two held operating points took under 0.5 s each, and the post script about 3 s. These are wall times read from the run folder's file times, which match the CPU time of a single-threaded run. The generator listings fill about 29 MB of the run folder.
