@@ -48,7 +48,7 @@ The crossings run from the configuration benches/crossings.toml. It holds the sh
 Present op-amp
 --------------
 
-Only slow_hot has been run on the present op-amp, and only its opamp_settle and opamp_loop benches, on the extraction. opamp_settle gives the worse chopper state and opamp_loop the worst of its twelve cases.
+Since the output chopper was widened and the nulling resistors lengthened, only the slow_hot crossing has been run again, and only with opamp_settle and opamp_loop, on the extraction. opamp_settle gives the worse chopper state and opamp_loop the worst of its twelve cases.
 
 .. list-table::
    :header-rows: 1
@@ -141,14 +141,14 @@ The rows below come from the schematic with no mismatch, before the op-amp was d
 
 opamp_loop gives the worst of its twelve cases (the servo margin is the worst of the six chop1 cases), opamp_settle the worse chopper state, and filter_offset the nominal start-up from the supply ramp. Each bench ran on its own with ``signoff sim benches/crossings.toml BENCH --corner NAME --samples 0 -j 1 --out build/runs/x_BENCH_NAME``. The four fast_cold_high benches ran in one command, ``signoff sim benches/crossings.toml opamp_loop opamp_settle switch_ron filter_offset --corner fast_cold_high --samples 0 -j 2 --out build/x_fast_cold_high``. The start-up at fast_slow_passives comes from a replay, described below.
 
-With that op-amp every figure met its row and the design targets at every crossing: DC gain at least 63 dB, loop phase margin at least 63 degrees, and start-up within 5 us. At fast_hot_low the DC gain was 59.5 dB before the op-amp change described in Op-amp DC gain below the row at fast, hot and low supply, below the specification's 60 dB. The second-stage gate level is 0.343 V there, as at the fast corner. The lowest common-mode margin is 88.5 degrees at slow_fast_passives, far above the 60 degree row. Settling at slow_hot took 181.6 ns, inside the 200 ns row but short of the 40 ns margin of the design target. The present output chopper and nulling resistors were sized to restore that margin (A3's step slewing through the output chopper). The tgate's largest on-resistance is 3.48 kOhm at slow_fast_passives, below the 5 kOhm of the switch budget.
+With that op-amp every figure met its row at every crossing, and the DC gain, the loop phase margin and the start-up met their design targets (at least 63 dB, at least 63 degrees, within 5 us). At fast_hot_low the DC gain was 59.5 dB before the op-amp change described in Op-amp DC gain below the row at fast, hot and low supply, below the specification's 60 dB. The second-stage gate level is 0.343 V there, as at the fast corner. The lowest common-mode margin is 88.5 degrees at slow_fast_passives, far above the 60 degree row. Settling took 181.6 ns at slow_hot and 169.0 ns at slow_fast_passives, inside the 200 ns row but short of the 40 ns margin of the design target. The present output chopper and nulling resistors were sized to restore that margin (A3's step slewing through the output chopper). The tgate's largest on-resistance is 3.48 kOhm at slow_fast_passives, below the 5 kOhm of the switch budget.
 
 The filter_offset run at fast_slow_passives stopped at 3.256 us on 'timestep too small' (trouble with node rst_n) at the deck's reltol of 5e-4, the known whole-filter stop. Its run folder was copied, the deck's reltol changed to 1e-4, and the deck replayed with ``ngspice -b run.sp`` and the kit's .spiceinit with ``set num_threads=1``. The post script of the bench then read the start-up from that replay (``SIGNOFF_DIR=build/scratch/fsp SIGNOFF_VDD=1.32 python3 benches/filter_offset.py``), which completed without a stop in 274 s of CPU time.
 
 Generator
 ---------
 
-The clockgen bench runs the generator alone with its real loads at all five crossings, from commit 2d1a75d with ``signoff sim benches/crossings.toml clockgen --corner slow_hot,fast_hot_low,fast_cold_high,slow_fast_passives,fast_slow_passives -j 2 --out build/x_clockgen`` (schematic). The generator's netlist has not changed since, but the bench's loads have followed the wider output chopper and the init ties, and the crossings have not been run again with them. Delays and overlaps are in ns.
+The clockgen bench ran the generator alone with its real loads at all five crossings, from commit 2d1a75d with ``signoff sim benches/crossings.toml clockgen --corner slow_hot,fast_hot_low,fast_cold_high,slow_fast_passives,fast_slow_passives -j 2 --out build/x_clockgen`` (schematic). The generator's netlist has not changed since, but the bench's loads have followed the wider output chopper and the init ties, and the crossings have not been run again with them. With the present loads the bench runs in CI at tt, slow and fast only, where the generator check of the .ci/run of commit 247faff passed its 18 budgets at each corner. Delays and overlaps are in ns.
 
 .. list-table::
    :header-rows: 1
@@ -190,7 +190,7 @@ The clockgen bench runs the generator alone with its real loads at all five cros
      - 0.864
      - 0.001
 
-Every crossing meets the generator's budgets: at least 1 ns from an early phase to its delayed phase, at least 2 ns from a delayed phase to the other early phase, at most 25 ns of dead time, and a chopper overlap between 0.3 and 5 ns with the two directions within 0.2 ns. The tightest case is fast_cold_high, with 1.692 ns from phi2 to phi2d and 2.469 ns from phi1d to phi2.
+Every crossing met the generator's budgets: at least 1 ns from an early phase to its delayed phase, at least 2 ns from a delayed phase to the other early phase, at most 25 ns of dead time, and a chopper overlap between 0.3 and 5 ns with the two directions within 0.2 ns. The tightest case is fast_cold_high, with 1.692 ns from phi2 to phi2d and 2.469 ns from phi1d to phi2.
 
 Mends
 -----
