@@ -50,7 +50,7 @@ Rampf keeps both chopper positions and the 1 MHz rate. Each chopper is four NMOS
 4. clk falls, and phi1 falls, then phi1d.
 5. phi2 rises, then phi2d, and the next chopper state is written during phi2.
 
-One chopper state thus holds through a whole phi1 and phi2, and the chopper never moves while a sampling switch is on. The overlaps and their matching at the crossings are listed in Crossings. filter_offset averages the output over whole chopper periods, two samples each.
+One chopper state thus holds through a whole phi1 and phi2, and the chopper never moves while a sampling switch is on. The overlaps and their matching at the crossings are listed in Crossings. At the sign-off corners the generator check of the .ci/run of commit 247faff read chopper overlaps of 0.72 to 1.66 ns, with the two directions at most 0.018 ns apart (schematic generator). filter_offset averages the output over whole chopper periods, two samples each.
 
 The second stage sits behind the output chopper, so its own offset is not modulated. It was budgeted in the design review (R6), and the output offset over ten seeds stays inside the 2 mV row at every corner (-1.47 to 1.29 mV, mean and 3 sigma, extracted op-amp, .ci/run of commit 247faff). In a cascade without chopping, op-amp offset at the section outputs limits the stopband (Design and Optimisation of Integrated CMOS FIR SC Channel Filter for a GSM Receiver, section 3).
 
