@@ -333,7 +333,7 @@ The 20 us transistor run takes nearly two thirds of the time and the step run ab
 Capacitor fault
 ---------------
 
-The planted capacitor fault (tests/faults/biquad_capacitor.patch, A3's integrating capacitor at ten times its units) has two entries in signoff/rampf.toml. The first fails opamp_pm (55.26 degrees at fast in the faults check of the .ci/run of commit 247faff). The second runs ``python3 -m rampf.model check build/model_check`` in the faulted copy, which builds the model, runs it with ideal op-amps on the capacitors of the copy's network netlists, and compares it with scipy on the transfer function of the derived capacitor table (rampf/transfer.py). It passes when the gains at 20, 100 and 400 kHz lie within 0.02 dB and the group delay variation up to 80 kHz within 0.02 us, and otherwise prints the moved figures and fails. In the same faults check it gave 0.401 us against 0.401 us on the clean copy. On the faulted copy it gave 10.111 us against 0.401 us and -9.160 dB against -3.173 dB at 100 kHz, in about 15 s with the model's build.
+The planted capacitor fault (tests/faults/biquad_capacitor.patch, A3's integrating capacitor at ten times its units) has two entries in signoff/rampf.toml. The first fails opamp_pm (55.26 degrees at fast in the faults check of the .ci/run of commit 247faff). The second runs ``python3 -m rampf.model check build/model_check`` in the faulted copy, which builds the model, runs it with ideal op-amps on the capacitors of the copy's network netlists, and compares it with scipy on the transfer function of the derived capacitor table (rampf/transfer.py). It passes when the gains at 20, 100 and 400 kHz lie within 0.02 dB and the group delay variation up to 80 kHz within 0.02 us, and otherwise prints the moved figures and fails. In the same faults check it gave 0.401 us against 0.401 us on the clean copy. On the faulted copy it gave 10.111 us against 0.401 us and -9.160 dB against -3.173 dB at 100 kHz, in about 15 s of wall time with the model's build.
 
 Tests
 -----
