@@ -96,7 +96,7 @@ def main():
     clock = Clock()
     clock.lap("start")
 
-    # op-amps, frozen in phi2 with chop1 high, and the same point with the chopper turned over
+    # op-amps, frozen in phi2 with chop1 high and with chop2 high, each from its own clocked phase
     deck = folder / "model_opamps.sp"
     deck.write_text(model.deck_text(OPAMP_DECK, header, netlist))
     model.run_ngspice(deck, folder / "model_opamps.log")

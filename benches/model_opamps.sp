@@ -1,4 +1,4 @@
-model_opamps: A0, GBW and input offset of A1, A2 and A3 in their networks, frozen in phi2 with chop1 high
+model_opamps: A0, GBW and input offset of A1, A2 and A3 in their networks, frozen in phi2 with chop1 high and with chop2 high
 .include spice/rampf_integrator_network.spice
 .include spice/rampf_biquad_network.spice
 .include spice/rampf_summing_wire.spice

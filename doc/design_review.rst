@@ -205,7 +205,7 @@ The plan was reviewed by reading before any circuit existed, and again later by 
      - the main job fails on a fresh clone
      - Every make target that simulates builds the layout and its extraction first.
      - ``make tone`` on a fresh clone
-     - Fixed.
+     - Fixed. On a fresh clone of commit 769183f with an empty HOME, ``make tone`` drew and extracted the op-amp and then printed the tt figures of the final CI (-2.99 dB, -62.3 dB, 0.61 mW), in 828 s of CPU time.
 
 The figures in the status column were printed by the .ci/run of commit 247faff (SIGNOFF PASS for the filter and for the drawn op-amp), with the op-amp's capacitance extraction in every bench that places it, unless a row names another run.
 
