@@ -116,12 +116,13 @@ def read_amplifiers(folder):
     folder = pathlib.Path(folder)
     names = sorted({name for amp in (1, 2, 3) for name in _op_names(amp)})
     points = {field: loop.read_op(folder / file, names) for field, file in OP_FILES.items()}
+    held = [holds.OpAmp(f"a{amp}", f"xa{amp}", (f"sump{amp}", f"sumn{amp}"), (f"ap{amp}", f"an{amp}"))
+            for amp in (1, 2, 3)]
+    for case in HELD:
+        op, _ = holds.check(folder, case, held)
+        print("\n".join(holds.record(folder, case, f"phi2_{case.stem}", held, op, folder / "cells.spice")))
     amplifiers = []
     for amp in (1, 2, 3):
-        held = [holds.OpAmp(f"a{amp}", f"xa{amp}", (f"sump{amp}", f"sumn{amp}"), (f"ap{amp}", f"an{amp}"))]
-        for case in HELD:
-            op, _ = holds.check(folder, case, held)
-            print("\n".join(holds.record(folder, case, f"phi2_{case.stem}", held, op, folder / "cells.spice")))
         frequency, ac = loop.read_ac(folder / f"a{amp}_ac.raw", _op_names(amp)[:4])
         gain = (ac[f"v(ap{amp})"] - ac[f"v(an{amp})"]) / (ac[f"v(sump{amp})"] - ac[f"v(sumn{amp})"])
         if abs(np.angle(gain[0], deg=True)) > 10:
