@@ -37,7 +37,7 @@ def _number(text):
     return float(match.group(1)) * SUFFIX.get(match.group(2), 1.0)
 
 
-def _logical_lines(text):
+def logical_lines(text):
     lines = []
     for raw in text.splitlines():
         line = raw.strip()
@@ -56,7 +56,7 @@ def parse(text):
     """Subcircuits of a network file: cap_cmim, plain capacitors and the two switch cells."""
     subcircuits = {}
     current = None
-    for line in _logical_lines(text):
+    for line in logical_lines(text):
         tokens = line.split()
         keyword = tokens[0].lower()
         if keyword == ".subckt":

@@ -6,7 +6,7 @@ from dataclasses import dataclass
 
 import numpy as np
 
-from rampf import loop, measure
+from rampf import charge, loop, measure
 
 
 class HoldError(loop.LoopError):
@@ -159,19 +159,19 @@ def subcircuit_lines(netlist, cell="rampf_opamp"):
     path = pathlib.Path(netlist)
     if not path.is_file():
         raise HoldError(f"{path}: no such netlist")
+    try:
+        logical = charge.logical_lines(path.read_text())
+    except charge.NetlistError as error:
+        raise HoldError(f"{path}: {error}") from None
     lines, inside = [], False
-    for line in path.read_text().splitlines():
+    for line in logical:
         words = line.split()
-        if not words or line.startswith("*"):
-            continue
         if words[0].lower() == ".subckt" and len(words) > 1 and words[1].lower() == cell:
             inside, lines = True, []
         elif inside and words[0].lower().startswith(".ends"):
             return lines
-        elif inside and words[0].startswith("+") and lines:
-            lines[-1] += " " + line.strip()[1:]
         elif inside:
-            lines.append(line.strip())
+            lines.append(line)
     raise HoldError(f"{path}: no complete subcircuit {cell}")
 
 
