@@ -74,21 +74,14 @@ def test_missing_figure_fails(tmp_path):
         generator_check.read_figures(tmp_path)
 
 
-def test_garbled_figure_fails(tmp_path):
-    write_corner(tmp_path, dict(GOOD, dead_12_ns="6.0x3"))
-    with pytest.raises(GeneratorError, match="not a number"):
-        generator_check.read_figures(tmp_path)
-
-
-def test_figure_printed_twice_fails(tmp_path):
-    write_corner(tmp_path, GOOD, extra="dead_12_ns = 7.0\n")
-    with pytest.raises(GeneratorError, match="printed twice"):
-        generator_check.read_figures(tmp_path)
-
-
-def test_non_finite_figure_fails(tmp_path):
-    write_corner(tmp_path, dict(GOOD, overlap_diff_ns="nan"))
-    with pytest.raises(GeneratorError, match="is nan"):
+@pytest.mark.parametrize("changes, extra, message", [
+    ({"dead_12_ns": "6.0x3"}, "", "not a number"),
+    ({}, "dead_12_ns = 7.0\n", "printed twice"),
+    ({"overlap_diff_ns": "nan"}, "", "is nan"),
+], ids=["garbled", "twice", "nan"])
+def test_bad_figure_fails(tmp_path, changes, extra, message):
+    write_corner(tmp_path, dict(GOOD, **changes), extra=extra)
+    with pytest.raises(GeneratorError, match=message):
         generator_check.read_figures(tmp_path)
 
 
