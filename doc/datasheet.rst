@@ -27,7 +27,7 @@ The top cell is rampf_filter.
    * - outp
      - output
      - VCM, with the differential output against outn
-     - 2 pF, the next stage. The output is valid at the falling edge of phi1d, shortly after clk falls.
+     - 2 pF, the next stage. The output is valid at the falling edge of phi1, where the next stage's sample is fixed. At the falling edge of phi1d, 1.9 to 3.4 ns later, A2's feedback switch opens and moves the output by about 1% (Model gain off the transistors by a chopper term).
    * - outn
      - output
      - as outp
@@ -249,7 +249,7 @@ The model bench reads the transistor filter's absolute gain at 100 kHz as -3.33 
 
 The ten offset seeds draw their mismatch per device of the netlist, and the redrawn op-amp's extraction numbers its devices differently, so the same seeds draw differently from the signed-off build's (-1.40 to 0.61 mV at slow there). Run on both extractions, the same design moved by up to 0.44 mV per seed, while the old and new sizes on one extraction agree within 0.05 mV per seed (A3's step slewing through the output chopper). At slow the mean and 3 sigma reach 1.47 mV, over the 1.3 mV offset budget of the design and inside the 2 mV limit.
 
-The noise figure is an estimate. ngspice has no periodic noise analysis, so it is built from .noise runs in each frozen clock phase, as described in Output noise estimate. Start-up is read against each common mode's mean over the tone's last period, because the common modes ripple with the signal (Start-up longer than budgeted at the slow corner). The supply power printed by the same run is 0.52 mW at the slow corner and 0.70 mW at the fast corner, where no row applies. In the same run rampf_refswitch reaches at most 2.30 kOhm over VCM +/- 0.05 V at the slow corner (schematic).
+The noise figure is an estimate. ngspice has no periodic noise analysis, so it is built from .noise runs in each frozen clock phase, as described in Output noise estimate. Start-up is read in filter_tone, with its 100 kHz tone from the start of the supply ramp, against each common mode's mean over the last period of the run's 20 kHz tone. The common modes ripple with the signal, so another input moves the figure (Start-up longer than budgeted at the slow corner). The supply power printed by the same run is 0.52 mW at the slow corner and 0.70 mW at the fast corner, where no row applies. In the same run rampf_refswitch reaches at most 2.30 kOhm over VCM +/- 0.05 V at the slow corner (schematic).
 
 The clock generator's intervals, chopper overlaps and phase order have budgets that no row of the specification carries. ``make clockgen-check`` runs the clockgen bench at tt, slow and fast and judges them, and in the same .ci/run it met all 18 budgets at each corner (schematic generator).
 
@@ -282,7 +282,7 @@ The plots are made by ``make plots`` from a sign-off run folder (``RUN``, defaul
 
 .. figure:: rampf_magnitude.png
 
-   Gain from input to output, over the whole band and in the passband. The line is derived from the quantised capacitor ratios by rampf/transfer.py, with no simulation. It gives -0.17 dB at 20 kHz and -3.17 dB at 100 kHz. The markers are the transistor gains of filter_tone at each corner (extracted op-amp), -0.25 dB and -3.23 dB at the typical corner. The dashed line is the real-number model with the op-amps measured at tt (Real-number model).
+   Gain from input to output, over the whole band and in the passband. The line is derived from the quantised capacitor ratios by rampf/transfer.py, with no simulation. It gives -0.17 dB at 20 kHz and -3.17 dB at 100 kHz. The markers are the transistor gains of filter_tone at each corner (extracted op-amp), -0.25 dB and -3.23 dB at the typical corner. filter_tone reads the output at the fall of phi1d, so its absolute gains sit about 0.09 dB above the gain at the fall of phi1 (0.089 to 0.095 dB, Model gain off the transistors by a chopper term). The dashed line is the real-number model with the op-amps measured at tt (Real-number model).
 
 .. figure:: rampf_group_delay.png
 
@@ -290,7 +290,7 @@ The plots are made by ``make plots`` from a sign-off run folder (``RUN``, defaul
 
 .. figure:: rampf_spectrum.png
 
-   Output spectrum of the 0.5 Vpp tone at 20 kHz from filter_tone at the typical corner (extracted op-amp). The output is read at the falling edges of phi1d over the one coherent period that the bench uses for THD, 10 us after the switch to 20 kHz, so the 100 samples put a bin on every harmonic. Harmonics 2 to 10 give -62.3 dB of THD, and the tone at 1 MHz lies at -68.4 dBc.
+   Output spectrum of the 0.5 Vpp tone at 20 kHz from filter_tone at the typical corner (extracted op-amp). The output is read at the falling edges of phi1d over the one coherent period that the bench uses for THD, 10 us after the switch to 20 kHz, so the 100 samples put a bin on every harmonic. Harmonics 2 to 10 give -62.3 dB of THD, which includes the charge that A2's feedback switch puts onto the output at that read (Ports), and the tone at 1 MHz lies at -68.4 dBc.
 
 .. figure:: rampf_loop_gain.png
 

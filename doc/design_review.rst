@@ -36,7 +36,7 @@ The plan was reviewed by reading before any circuit existed, and again later by 
      - risks startup, thd, offset
      - init precharges every CMFB while reset is held. Windows count from the measured end of start-up, tones start at a zero crossing, and startup_us prints the run length where a common mode never settles.
      - filter_tone (startup_us)
-     - Fixed. init precharges every CMFB, windows count from the measured start-up, and the tones start at zero crossings. filter_tone starts up in 3.25 us (tt), 3.76 us (slow) and 2.75 us (fast), inside the 5 us budget (see R17).
+     - Fixed. init precharges every CMFB, windows count from the measured start-up, and the tones start at zero crossings. filter_tone, with its 100 kHz tone, starts up in 3.25 us (tt), 3.76 us (slow) and 2.75 us (fast), inside the 5 us budget (see R17).
    * - R5
      - With the second-stage gate level near 0.20 V at fast and 85 C, the first-stage loads lose 2.4 to 7.5 dB and the op-amp falls to 55.5 to 60.6 dB.
      - risks opamp_gain
@@ -121,7 +121,7 @@ The plan was reviewed by reading before any circuit existed, and again later by 
      - risks startup
      - vcm held while reset is asserted, and 5 us at every corner and crossing.
      - filter_tone and filter_offset start-up, Crossings
-     - Met. The output init switches tie to the servo's replica drain instead of vcm, so vcm holds during reset. filter_tone starts up in 3.25 us (tt), 3.76 us (slow) and 2.75 us (fast), and filter_offset (nominal) within 4.25 us at every crossing (Crossings). The slow tone had read 7.26 us because its start-up was judged against the common modes at the last read instant, which ripple by up to 4 mV with the tone. It is now judged against their mean over the tone's last period, with the same 5 mV band (Start-up longer than budgeted at the slow corner).
+     - Met. The output init switches tie to the servo's replica drain instead of vcm, so vcm holds during reset. filter_tone, with its 100 kHz tone, starts up in 3.25 us (tt), 3.76 us (slow) and 2.75 us (fast), and filter_offset (nominal, zero input) within 4.25 us at every crossing (Crossings). The slow tone had read 7.26 us because its start-up was judged against the common modes at the last read instant, which ripple by up to 4 mV with the tone. It is now judged against their mean over the tone's last period, with the same 5 mV band (Start-up longer than budgeted at the slow corner).
    * - R18
      - The capacitor fault (A3's integrating capacitor at ten times its units) is caught in A3's charge-transfer phase at fast, not in the hold phase.
      - minor (documents)
@@ -206,6 +206,12 @@ The plan was reviewed by reading before any circuit existed, and again later by 
      - Every make target that simulates builds the layout and its extraction first.
      - ``make tone`` on a fresh clone
      - Fixed. On a fresh clone of commit 769183f with an empty HOME, ``make tone`` drew and extracted the op-amp and then printed the tt figures of the final CI (-2.99 dB, -62.3 dB, 0.61 mW), in 828 s of CPU time.
+   * - R32
+     - The datasheet placed the output's valid instant at the fall of phi1d and gave start-up without its input.
+     - misleads a reader
+     - The fall of phi1 named, and filter_tone's 100 kHz tone.
+     - reading
+     - Fixed.
 
 The figures in the status column were printed by the .ci/run of commit 247faff (SIGNOFF PASS for the filter and for the drawn op-amp), with the op-amp's capacitance extraction in every bench that places it, unless a row names another run.
 

@@ -132,7 +132,7 @@ def plot_group_delay(path, model):
 # output spectrum
 
 def tone_samples(run, corner):
-    """The 20 kHz record of filter_tone, read where the next stage samples, in the bench's window."""
+    """The 20 kHz record of filter_tone, read at the falls of phi1d as the bench reads it, in its window."""
     vdd = corner_supplies()[corner]
     record = filterrun.read(run / "spec" / "filter_tone" / corner / "tone.raw", vdd)
     if not record.settled:

@@ -57,7 +57,7 @@ class FilterRun:
 
 
 def read(path, vdd, extra=(), final_period=None):
-    """Read a filter run; the output is read where the next stage samples, at phi1d falling.
+    """Read a filter run at each fall of phi1d, which follows the next stage's sample at the fall of phi1.
 
     Each common mode's final value is its mean over final_period at the end of the run (one
     read instant unless given). A run that ends on a tone needs a whole period of the tone,
